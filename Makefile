@@ -1,0 +1,38 @@
+# ottgmc build and check targets
+
+PYTHON   ?= .venv/bin/python
+IVERILOG ?= iverilog
+VVP      ?= vvp
+
+BUILD := build
+
+.PHONY: logic logic-test logic-gate-test
+
+# Calibration logic
+
+LOGIC_RTL     := rtl/ottgmc_cal.sv
+LOGIC_BENCH   := tests/logic/tb_ottgmc_cal.sv
+LOGIC_NETLIST := $(BUILD)/logic/ottgmc_cal.spice
+LOGIC_GATES   := $(BUILD)/logic/ottgmc_cal.v
+STDCELL_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+logic: $(LOGIC_NETLIST)
+
+$(LOGIC_NETLIST) $(LOGIC_GATES): $(LOGIC_RTL) scripts/logic_netlist.py
+	$(PYTHON) scripts/logic_netlist.py --rtl $(LOGIC_RTL) --out $(BUILD)/logic
+
+# vvp's status is kept through the log, and the summary line must show no failure.
+logic-test: $(LOGIC_RTL) $(LOGIC_BENCH)
+	mkdir -p $(BUILD)/logic
+	$(IVERILOG) -g2012 -o $(BUILD)/logic/tb_ottgmc_cal.vvp $(LOGIC_BENCH) $(LOGIC_RTL)
+	$(VVP) -n $(BUILD)/logic/tb_ottgmc_cal.vvp > $(BUILD)/logic/tb_ottgmc_cal.log; \
+	  status=$$?; cat $(BUILD)/logic/tb_ottgmc_cal.log; \
+	  [ $$status -eq 0 ] && grep -q '^[0-9][0-9]* passed, 0 failed$$' $(BUILD)/logic/tb_ottgmc_cal.log
+
+# The kit's cell models carry timing checks that Icarus cannot read, so we compile without specify blocks.
+logic-gate-test: $(LOGIC_GATES) $(LOGIC_BENCH)
+	$(IVERILOG) -g2012 -gno-specify -DGATE_LEVEL -o $(BUILD)/logic/tb_ottgmc_cal_gates.vvp $(LOGIC_BENCH) \
+	  $(LOGIC_GATES) $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v
+	$(VVP) -n $(BUILD)/logic/tb_ottgmc_cal_gates.vvp > $(BUILD)/logic/tb_ottgmc_cal_gates.log; \
+	  status=$$?; cat $(BUILD)/logic/tb_ottgmc_cal_gates.log; \
+	  [ $$status -eq 0 ] && grep -q '^[0-9][0-9]* passed, 0 failed$$' $(BUILD)/logic/tb_ottgmc_cal_gates.log

@@ -1,0 +1,71 @@
+ottgmc bias: operating point, power-down, and settling after enable and after a supply ramp
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../spice/bias.spice
+.param vdd=1.2
+
+* enable on a live supply
+vsupply vdd 0 {vdd}
+vstep enable 0 pulse(0 {vdd} 2u 1n 1n 1 2)
+rsource enable en 100
+xbias en vbn vcm bias_ok vdd 0 bias
+cvbn vbn 0 3p
+cvcm vcm 0 0.25p
+cok bias_ok 0 10f
+ecopy vcmcopy 0 vcm 0 1
+vprobe vcmcopy probe 0
+xinput probe vcm tail 0 sg13_lv_nmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xsink tail vbn 0 0 sg13_lv_nmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+
+* supply ramp with enable tied high
+vramp vddramp 0 pwl(0 0 1u {vdd})
+xbiasramp vddramp vbnramp vcmramp okramp vddramp 0 bias
+cvbnramp vbnramp 0 3p
+cvcmramp vcmramp 0 0.25p
+cokramp okramp 0 10f
+ecopyramp vcmcopyramp 0 vcmramp 0 1
+vproberamp vcmcopyramp proberamp 0
+xinputramp proberamp vcmramp tailramp 0 sg13_lv_nmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xsinkramp tailramp vbnramp 0 0 sg13_lv_nmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+
+.options method=gear reltol=1e-4
+.tran 2n 12u
+
+.control
+set num_threads=1
+run
+meas tran vbn_off_v find v(vbn) at=1.9u
+meas tran idd_off_a find vsupply#branch at=1.9u
+meas tran bias_ok_off_v find v(bias_ok) at=1.9u
+meas tran vbn_v find v(vbn) at=12u
+meas tran vcm_v find v(vcm) at=12u
+meas tran i_ref_a find vprobe#branch at=12u
+meas tran idd_a avg vsupply#branch from=11u to=12u
+meas tran bias_ok_v find v(bias_ok) at=12u
+meas tran ok_rise_s when v(bias_ok)=0.6 rise=1
+meas tran i_at_ok_a find vprobe#branch when v(bias_ok)=0.6 rise=1
+meas tran i_ramp_a find vproberamp#branch at=12u
+meas tran ok_ramp_s when v(okramp)=0.6 rise=1
+
+let error_en = abs(vprobe#branch/i_ref_a - 1)
+let error_ramp = abs(vproberamp#branch/i_ramp_a - 1)
+meas tran last_2pct_s when error_en=0.02 cross=last
+meas tran last_05pct_s when error_en=0.005 cross=last
+meas tran ramp_2pct_s when error_ramp=0.02 cross=last
+meas tran ramp_05pct_s when error_ramp=0.005 cross=last
+
+let i_ref_ua = i_ref_a*1e6
+let idd_ua = -idd_a*1e6
+let idd_off_ua = -idd_off_a*1e6
+let settle_2pct_us = (last_2pct_s - 2u)*1e6
+let settle_05pct_us = (last_05pct_s - 2u)*1e6
+let settle_ramp_2pct_us = ramp_2pct_s*1e6
+let settle_ramp_05pct_us = ramp_05pct_s*1e6
+let bias_ok_delay_us = (ok_rise_s - 2u)*1e6
+let bias_ok_at_pct = i_at_ok_a/i_ref_a*100
+let bias_ok_ramp_us = ok_ramp_s*1e6
+print i_ref_ua idd_ua idd_off_ua
+print bias_ok_at_pct settle_2pct_us settle_05pct_us settle_ramp_2pct_us settle_ramp_05pct_us bias_ok_delay_us bias_ok_ramp_us
+.endc
+.end

@@ -1,0 +1,5 @@
+"""Measurements and ideal target for the ottgmc benches."""
+
+from .data import DataError
+
+__all__ = ["DataError"]
