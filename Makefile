@@ -6,7 +6,27 @@ VVP      ?= vvp
 
 BUILD := build
 
-.PHONY: logic logic-test logic-gate-test
+.PHONY: all test pytest logic logic-test logic-gate-test arrays filter signoff
+
+all: logic
+
+# The README's test command: Python measurement tests, the logic bench, and the logic netlist build.
+test: pytest logic-test logic
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Generated capacitor arrays
+arrays:
+	$(PYTHON) scripts/cap_arrays.py
+
+# Main job: the whole filter at typical, calibration and the four-mode response
+filter: logic
+	signoff sim signoff/ottgmc.toml calibrate --corner typical
+
+# Whole sign-off, as CI runs it
+signoff: logic
+	signoff run signoff/ottgmc.toml
 
 # Calibration logic
 

@@ -9,6 +9,7 @@ vlo lo 0 0
 vhi hi 0 {vdd}
 vinj inj 0 dc 0 ac 1
 xbias vdd vbn vcm bias_ok vdd 0 bias
+.nodeset v(vbn)=0.38 v(vcm)=0.68
 
 * one integrator node: units feeding it, loads it drives, its array and its feedback
 .subckt node1 inj g vbn vcm vdd hi lo vss cu=1p cfix=0 r=0.005

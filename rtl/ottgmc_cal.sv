@@ -53,6 +53,8 @@ module ottgmc_cal (
   assign rst_n = sync[1];
 
   // Sequencer
+  // SETTLE ends when count reaches 40, not 39, because rep_pd falls one cycle after release, so the replica is
+  // powered for 40 full cycles before the reset cycle of bit 4.
   assign last_bit = trial[0];
 
   always_comb begin

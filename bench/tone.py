@@ -1,0 +1,26 @@
+"""Gain and THD of the 1 MHz tone that bench/tone.sp wrote, over its last three periods."""
+
+import os
+import sys
+from pathlib import Path
+
+from ottgmc import data, tone
+
+FREQUENCY = 1e6
+START = 8.5e-6
+PERIODS = 3
+
+
+def main():
+    curve = data.read_columns(Path(os.environ["SIGNOFF_DIR"]) / "tone.txt", 4)
+    time, out, into = curve[:, 0], curve[:, 1], curve[:, 3]
+    print(f"gain_db = {tone.gain_db(time, out, into, FREQUENCY, START, PERIODS):.6g}")
+    print(f"thd_dbc = {tone.thd_dbc(time, out, FREQUENCY, START, PERIODS):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (data.DataError, KeyError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

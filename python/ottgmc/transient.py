@@ -1,0 +1,37 @@
+"""Settling of a transient."""
+
+import numpy as np
+
+from .data import DataError, checked_curve
+
+
+def settle_time(time, value, start, band, final_window=0.05):
+    """Time from `start` after which `value` stays within `band` (a share) of its final value.
+
+    The final value is the mean over the last `final_window` of the record. The value must stay in
+    the band over at least the last fifth of the record, or the record is too short to tell.
+    """
+    time, value = checked_curve(time, value)
+    if not time[0] <= start < time[-1]:
+        raise DataError(f"start {start:g} s is outside the record, {time[0]:g} to {time[-1]:g} s")
+    tail = time >= time[-1] - final_window * (time[-1] - start)
+    final = float(np.mean(value[tail]))
+    limit = band * abs(final)
+    if limit == 0:
+        raise DataError("the final value is 0, so a relative band means nothing")
+    if np.any(np.abs(value[tail] - final) > limit):
+        raise DataError("the record ends before the value settles")
+
+    # last excursion after the start
+    after = time >= start
+    outside = np.flatnonzero(after & (np.abs(value - final) > limit))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    # crossing back into the band, interpolated
+    t0, t1, v0, v1 = time[last], time[last + 1], value[last], value[last + 1]
+    edge = final + np.sign(v0 - final) * limit
+    crossing = t0 + (edge - v0) * (t1 - t0) / (v1 - v0) if v1 != v0 else t1
+    if crossing > time[-1] - 0.2 * (time[-1] - start):
+        raise DataError("the record ends before the value settles")
+    return float(crossing - start)
