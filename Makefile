@@ -10,10 +10,18 @@ BUILD := build
 
 all: logic
 
+# Python environment with the packages the project imports
+VENV := .venv/installed
+
+$(VENV): pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install -q -e ".[test]"
+	touch $(VENV)
+
 # The README's test command: Python measurement tests, the logic bench, and the logic netlist build.
 test: pytest logic-test logic
 
-pytest:
+pytest: $(VENV)
 	$(PYTHON) -m pytest -q tests
 
 # Generated capacitor arrays
@@ -21,11 +29,11 @@ arrays:
 	$(PYTHON) scripts/cap_arrays.py
 
 # Main job: the whole filter at typical, calibration and the four-mode response
-filter: logic
+filter: $(VENV) logic
 	signoff sim signoff/ottgmc.toml calibrate --corner typical
 
 # Whole sign-off, as CI runs it
-signoff: logic
+signoff: $(VENV) logic
 	signoff run signoff/ottgmc.toml
 
 # Calibration logic
@@ -38,7 +46,7 @@ STDCELL_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 logic: $(LOGIC_NETLIST)
 
-$(LOGIC_NETLIST) $(LOGIC_GATES): $(LOGIC_RTL) scripts/logic_netlist.py
+$(LOGIC_NETLIST) $(LOGIC_GATES): $(LOGIC_RTL) scripts/logic_netlist.py $(VENV)
 	$(PYTHON) scripts/logic_netlist.py --rtl $(LOGIC_RTL) --out $(BUILD)/logic
 
 # vvp's status is kept through the log, and the summary line must show no failure.

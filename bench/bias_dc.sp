@@ -19,7 +19,7 @@ cok bias_ok 0 10f
 * quarter-scale gm half cell, drain at vcm like the real input device
 ecopy vcmcopy 0 vcm 0 1
 vprobe vcmcopy probe 0
-xinput probe vcm tail 0 sg13_lv_nmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xinput probe vcm tail 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xsink tail vbn 0 0 sg13_lv_nmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * supply ramp with enable tied high
@@ -30,7 +30,7 @@ cvcmramp vcmramp 0 0.25p
 cokramp okramp 0 10f
 ecopyramp vcmcopyramp 0 vcmramp 0 1
 vproberamp vcmcopyramp proberamp 0
-xinputramp proberamp vcmramp tailramp 0 sg13_lv_nmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xinputramp proberamp vcmramp tailramp 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xsinkramp tailramp vbnramp 0 0 sg13_lv_nmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 .options method=gear reltol=1e-4

@@ -16,7 +16,13 @@ def main():
     for name, start in STARTS.items():
         curve = data.read_columns(folder / name, 4)
         for column in (1, 3):
-            worst = max(worst, transient.settle_time(curve[:, 0], curve[:, column], start, BAND))
+            # A bias that never settles in the record is given the record's length, which the row fails.
+            try:
+                settle = transient.settle_time(curve[:, 0], curve[:, column], start, BAND)
+            except transient.NotSettled as error:
+                print(f"{name}: {error}", file=sys.stderr)
+                settle = error.lower_bound
+            worst = max(worst, settle)
     print(f"settle_us = {worst * 1e6:.6g}")
 
 

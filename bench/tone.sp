@@ -54,7 +54,7 @@ xdut inp inn outp outn vcm refp refn clk en mode1 mode0 trim_ovr trim_in4 trim_i
 + done code4 code3 code2 code1 code0 vdd 0 ottgmc
 
 .control
-save done outp outn inp inn vdd#branch
+save done outp outn inp inn vdd vdd#branch
 tran 1n 11.5u
 meas tran done_at when v(done)=0.6 rise=1
 meas tran supply find v(vdd) at=11u

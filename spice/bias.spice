@@ -7,62 +7,61 @@ xinvn disable en vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u 
 
 * constant-gm core, 10 uA a branch
 xref m1drain ngate vss vss sg13_lv_nmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ sink unit, W=3u L=1u at 10 uA
-xrefcas ngate vcm m1drain vss sg13_lv_nmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u $ input copy, holds Vds at the sinks' level
+xrefcas ngate vcm m1drain vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ input copy, holds Vds at the sinks' level
 xdega m2drain ngate rtop vss sg13_lv_nmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ K = 4 units
 xdegb m2drain ngate rtop vss sg13_lv_nmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xdegc m2drain ngate rtop vss sg13_lv_nmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xdegd m2drain ngate rtop vss sg13_lv_nmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xdegcas pgate vcm m2drain vss sg13_lv_nmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u $ keeps pgate, hence vdd, off the K pair's drains
-xra rtop r1 vss rppd w=1u l=7.5u b=0 m=1 $ unit segment, 4 units set 10 uA at typical
-xrb r1 r2 vss rppd w=1u l=7.5u b=0 m=1
-xrc r2 r3 vss rppd w=1u l=7.5u b=0 m=1
-xrd r3 vss vss rppd w=1u l=7.5u b=0 m=1
+xdegcas pgate vcm m2drain vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ keeps pgate, hence vdd, off the K pair's drains
+xra rtop r1 vss rppd w=1u l=7.5u b=0 $ unit segment, 4 units set 10 uA at typical
+xrb r1 r2 vss rppd w=1u l=7.5u b=0
+xrc r2 r3 vss rppd w=1u l=7.5u b=0
+xrd r3 vss vss rppd w=1u l=7.5u b=0
 xpdiode pgate pgate vdd vdd sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ PMOS unit, long for output resistance
 xpref ngate pgate vdd vdd sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * vbn, a sink unit at the sinks' drain voltage
 xpvbn vbn pgate vdd vdd sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xvbncas vbn vcm m6drain vss sg13_lv_nmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xvbncas vbn vcm m6drain vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xvbn m6drain vbn vss vss sg13_lv_nmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ one sink unit, 10 uA
 
 * vcm, the input device on the sinks' drain level
 xpvcm vcm pgate vdd vdd sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xvcm vcm vcm stack vss sg13_lv_nmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u $ 1/4 copy of the gm input device at 1/4 current
-xrva stack s1 vss rppd w=1u l=7.5u b=0 m=1 $ 13 units, 3.25 times the core's resistor
-xrvb s1 s2 vss rppd w=1u l=7.5u b=0 m=1
-xrvc s2 s3 vss rppd w=1u l=7.5u b=0 m=1
-xrvd s3 s4 vss rppd w=1u l=7.5u b=0 m=1
-xrve s4 s5 vss rppd w=1u l=7.5u b=0 m=1
-xrvf s5 s6 vss rppd w=1u l=7.5u b=0 m=1
-xrvg s6 s7 vss rppd w=1u l=7.5u b=0 m=1
-xrvh s7 s8 vss rppd w=1u l=7.5u b=0 m=1
-xrvi s8 s9 vss rppd w=1u l=7.5u b=0 m=1
-xrvj s9 s10 vss rppd w=1u l=7.5u b=0 m=1
-xrvk s10 s11 vss rppd w=1u l=7.5u b=0 m=1
-xrvl s11 s12 vss rppd w=1u l=7.5u b=0 m=1
-xrvm s12 vss vss rppd w=1u l=7.5u b=0 m=1
+xvcm vcm vcm stack vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 1/4 copy of the gm input device at 1/4 current
+xrva stack s1 vss rppd w=1u l=7.5u b=0 $ 12 units, 0.24 V at typical, as the unit sinks' drains
+xrvb s1 s2 vss rppd w=1u l=7.5u b=0
+xrvc s2 s3 vss rppd w=1u l=7.5u b=0
+xrvd s3 s4 vss rppd w=1u l=7.5u b=0
+xrve s4 s5 vss rppd w=1u l=7.5u b=0
+xrvf s5 s6 vss rppd w=1u l=7.5u b=0
+xrvg s6 s7 vss rppd w=1u l=7.5u b=0
+xrvh s7 s8 vss rppd w=1u l=7.5u b=0
+xrvi s8 s9 vss rppd w=1u l=7.5u b=0
+xrvj s9 s10 vss rppd w=1u l=7.5u b=0
+xrvk s10 s11 vss rppd w=1u l=7.5u b=0
+xrvl s11 vss vss rppd w=1u l=7.5u b=0
 xcvcm vcm vss cap_cmim w=26u l=26u $ 1 pF, keeps clock coupling off the 30 kohm node
 
 * level detector on vbn
 * A copy of the core at half current with a larger resistor, so its own balance sits below the core's current.
 xplevel level level vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xpsense sense level vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xlevelcas level vcm m10drain vss sg13_lv_nmos w=2.5u l=0.5u ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xlevelcas level vcm m10drain vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xlevel m10drain vbn vss vss sg13_lv_nmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ L=2u for matching
-xsensecas sense vcm m11drain vss sg13_lv_nmos w=2.5u l=0.5u ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xsensecas sense vcm m11drain vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xsensea m11drain vbn dtop vss sg13_lv_nmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xsenseb m11drain vbn dtop vss sg13_lv_nmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xsensec m11drain vbn dtop vss sg13_lv_nmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xsensed m11drain vbn dtop vss sg13_lv_nmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xrda dtop d1 vss rppd w=1u l=7.5u b=0 m=1 $ 9 units put the trip near 60% of nominal
-xrdb d1 d2 vss rppd w=1u l=7.5u b=0 m=1
-xrdc d2 d3 vss rppd w=1u l=7.5u b=0 m=1
-xrdd d3 d4 vss rppd w=1u l=7.5u b=0 m=1
-xrde d4 d5 vss rppd w=1u l=7.5u b=0 m=1
-xrdf d5 d6 vss rppd w=1u l=7.5u b=0 m=1
-xrdg d6 d7 vss rppd w=1u l=7.5u b=0 m=1
-xrdh d7 d8 vss rppd w=1u l=7.5u b=0 m=1
-xrdi d8 vss vss rppd w=1u l=7.5u b=0 m=1
+xrda dtop d1 vss rppd w=1u l=7.5u b=0 $ 9 units put the trip near 60% of nominal
+xrdb d1 d2 vss rppd w=1u l=7.5u b=0
+xrdc d2 d3 vss rppd w=1u l=7.5u b=0
+xrdd d3 d4 vss rppd w=1u l=7.5u b=0
+xrde d4 d5 vss rppd w=1u l=7.5u b=0
+xrdf d5 d6 vss rppd w=1u l=7.5u b=0
+xrdg d6 d7 vss rppd w=1u l=7.5u b=0
+xrdh d7 d8 vss rppd w=1u l=7.5u b=0
+xrdi d8 vss vss rppd w=1u l=7.5u b=0
 
 * start-up
 * The kick pulls pgate to vss, not into ngate, because ngate can sit high while vcm and the cascodes are still off.
@@ -110,7 +109,6 @@ xcw_s8 s8 vss cparasitic c=1f
 xcw_s9 s9 vss cparasitic c=1f
 xcw_s10 s10 vss cparasitic c=1f
 xcw_s11 s11 vss cparasitic c=1f
-xcw_s12 s12 vss cparasitic c=1f
 xcw_level level vss cparasitic c=2f
 xcw_m10drain m10drain vss cparasitic c=1f
 xcw_sense sense vss cparasitic c=2f

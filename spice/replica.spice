@@ -16,8 +16,12 @@ xm9 outp vcmfb vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68
 xm10 outn vcmfb vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * switched bias, off in power-down
+* The outputs are pulled to vss while powered down, so that no node floats and power-up starts from
+* a known state.
 xm11 vbn pd_b vbr vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm12 vbr pd vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm29 outp pd vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm30 outn pd vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * 2:7:2 divider of 10 kohm segments, 7/11 of the reference between the taps
 xr2 refp r1 vss rppd w=1u l=27.5u b=0

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from ottgmc.data import DataError
-from ottgmc.transient import settle_time
+from ottgmc.transient import NotSettled, settle_time
 
 
 def exponential(tau, final, start=1e-6, stop=20e-6, points=20001):
@@ -39,9 +39,17 @@ def test_late_ringing_counts():
     assert settle_time(time, value, 1e-6, 0.02) == pytest.approx(4.2e-6, abs=2e-9)
 
 
-def test_record_too_short_fails():
+def test_record_too_short_fails_with_its_length_as_bound():
     time, value = exponential(5e-6, 0.4, stop=6e-6)
-    with pytest.raises(DataError):
+    with pytest.raises(NotSettled) as caught:
+        settle_time(time, value, 1e-6, 0.02)
+    assert caught.value.lower_bound == pytest.approx(5e-6)
+
+
+def test_value_that_never_starts_is_not_settled():
+    time = np.linspace(0, 8e-6, 801)
+    value = np.where(time < 7.5e-6, 1e-3, 0.4)
+    with pytest.raises(NotSettled):
         settle_time(time, value, 1e-6, 0.02)
 
 

@@ -5,6 +5,14 @@ import numpy as np
 from .data import DataError, checked_curve
 
 
+class NotSettled(DataError):
+    """The record ends before the value settles. lower_bound is the settling time it shows at least."""
+
+    def __init__(self, message, lower_bound):
+        super().__init__(message)
+        self.lower_bound = lower_bound
+
+
 def settle_time(time, value, start, band, final_window=0.05):
     """Time from `start` after which `value` stays within `band` (a share) of its final value.
 
@@ -20,7 +28,7 @@ def settle_time(time, value, start, band, final_window=0.05):
     if limit == 0:
         raise DataError("the final value is 0, so a relative band means nothing")
     if np.any(np.abs(value[tail] - final) > limit):
-        raise DataError("the record ends before the value settles")
+        raise NotSettled("the record ends before the value settles", float(time[-1] - start))
 
     # last excursion after the start
     after = time >= start
@@ -33,5 +41,5 @@ def settle_time(time, value, start, band, final_window=0.05):
     edge = final + np.sign(v0 - final) * limit
     crossing = t0 + (edge - v0) * (t1 - t0) / (v1 - v0) if v1 != v0 else t1
     if crossing > time[-1] - 0.2 * (time[-1] - start):
-        raise DataError("the record ends before the value settles")
+        raise NotSettled("the record ends before the value settles", float(time[-1] - start))
     return float(crossing - start)

@@ -1,0 +1,100 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and the fix that went in.
+Figures come from schematic runs at the typical corner (tt, 1.2 V, 25 C) unless an entry says otherwise.
+
+Transconductor
+--------------
+
+**G/gout of 18 with long PMOS sources.** A plain degenerated pair reached a DC gain of only 25 dB a
+unit, whatever the PMOS length. Degeneration divides G and the input device's output conductance by
+the same factor, so G/gout can never beat the input device's intrinsic gain, and with the output
+common mode equal to the input common mode that device always runs at Vds = Vgs, near 0.3 V, where
+its gm/gds is about 20. The fix is an NMOS cascode whose gate sits on vcm. It needs no bias line of
+its own and lifts the input drains to about 0.15 V above the sources. The unit now reaches 38 dB
+(G/gout 84), limited by the PMOS sources. The plan's 300 needs cascoded PMOS sources too, which do not
+fit at 1.08 V with the replica's 0.2 V swing.
+
+**Output common mode 40 to 60 mV below vcm.** The feedback pair's output-side drains went to vdd while
+the vcm-side drains sat on the diode, and DIBL at L = 1 um turned that 0.6 V difference into an input
+offset. A second diode (dump) now loads the output-side drains.
+
+**Common-mode feedback out of range.** The fixed PMOS sources take their bias from a 10 uA NMOS copy
+whose drain sits at vbp, while the sinks sit at 0.24 V, so the two currents differ by about 8%. The
+trimmed part of each unit's source carries 5 uA to absorb that, and the buffer's fixed sources
+were cut from 32 to 30 fingers after its output settled 43 mV above vcm.
+
+**Two degrees of excess phase at 20 MHz.** The source nodes and the degeneration resistor form a pole
+near 500 MHz. A 48 fF cap_cmim across the resistor puts a zero on it, which brings a unit to within a
+few tenths of a degree of 90 at 20 MHz.
+
+**Arrays 17% too small.** G was first taken from an integrator on a 1 pF load, which left out the
+unit's own 0.16 pF of output capacitance and read 130 uS. Measured with the outputs held, G is 153 uS,
+and the array units were scaled to 1.217 pF a side at 20 MHz.
+
+Capacitor arrays
+----------------
+
+**Wide single-finger PMOS barely conducts.** A 151 um PMOS drawn as one finger gave 26 kohm where
+16 fingers gave 62 ohm. Every generated switch is now split into fingers of at most 5 um.
+
+**Coupling arrays leave 16% of their off groups on node 2.** The transmission gates of the Cx arrays
+had 106 um per pF of NMOS and PMOS, and their junctions in series with an off group leave 0.157 of it
+on node 2 in the 20 MHz mode. At vcm and 1.08 V the NMOS adds no conductance, so the switches are now
+PMOS only, sized for 2% of 1/w at slow_cold (1% at typical), and the residue fell to 0.038. The node-2
+arrays take it out of group A through their residue parameter r.
+
+**Fixed capacitance tuned in place.** The fixed node capacitance estimated from unit benches left the
+sections 1 to 7% off. The values in filter.spice come from fitting each section's complex response
+in the 20 MHz mode at code 16 and correcting cfix until the fit matched. Biquad A's coefficients are
+predistorted 2.9% for its loss, and biquad B keeps the ideal ones, because the buffer's peaking and
+the loss of its five-unit node cancel.
+
+Buffer
+------
+
+**0.78 dB of peaking from the buffer.** The buffer's output resistance drives the Cx array of biquad B,
+and at R_o G = 0.15 its output rose 0.8 dB at the edge. Its current was doubled (R_o G about 0.08),
+and the pair now takes 18% more current than the diodes, which brought its DC loss from 0.45 to
+0.04 dB. The ripple in the 20 MHz mode fell from 1.36 to 0.24 dB at code 16.
+
+Calibration
+-----------
+
+**Replica 12% short of the ideal ramp.** Integrating 0.2546 V for 100 ns gave 0.351 V at code 16
+where 0.40 V was expected. At 0.025 V the shortfall is 3.5%, so most of it is the compression of
+the degenerated pair and the squeeze of the falling side's cascode near the end of the ramp. The
+replica array is 0.879 of a filter unit, which puts the decision between codes 15 and 16 at typical.
+The correction is a typical-corner figure, and its spread over corners is not yet measured.
+
+**Comparator decided by its latch.** The NAND latch hung straight on the StrongARM outputs loaded
+them by its state, which gave an offset of several mV of either sign. Inverters now sit between the
+two, and the comparator resolves 0.5 mV.
+
+**Grouped pairs do not reject common mode alone.** The pair on the replica's high side runs 0.4 V
+above the low-side pair, and with equal tails a 20 mV common-mode error moved the threshold by 10 mV.
+The low-side tail is three times wider, which brings it to about 1.5 mV.
+
+**vcm 70 mV low.** The bias's vcm generator copied a weak-inversion input device. With the unit's
+8/1 um input device in moderate inversion, the copy is now 2/1 um at 10 uA on 12 resistor units,
+which gives 0.686 V at typical against 0.68 V in the filter's tuning runs.
+
+Simulation
+----------
+
+**Operating points that fall back to transient.** With the bias cell in place, the stability deck's
+operating point failed gmin and source stepping. A nodeset on vbn and vcm was tried first; it still
+fell back to the transient operating point.
+
+**ngspice control language.** In a control block '>' redirects output, so comparisons are written
+with gt. A vector of one plot is gone after the next analysis, so values that later analyses need
+are kept with set. `wrdata name$mode.txt` reads a variable called mode.txt.
+
+Logic
+-----
+
+**Netlist writing.** Icarus 13 gives 1 for $isunknown of any concatenation, so the bench tests for X
+with a reduction XOR. Yosys's check -assert calls every output undriven unless the Liberty is read
+with read_liberty -lib first. Outputs tied straight to other ports get a buffer from insbuf, since a
+SPICE subcircuit can't join two of its ports.
