@@ -64,3 +64,34 @@ logic-gate-test: $(LOGIC_GATES) $(LOGIC_BENCH)
 	$(VVP) -n $(BUILD)/logic/tb_ottgmc_cal_gates.vvp > $(BUILD)/logic/tb_ottgmc_cal_gates.log; \
 	  status=$$?; cat $(BUILD)/logic/tb_ottgmc_cal_gates.log; \
 	  [ $$status -eq 0 ] && grep -q '^[0-9][0-9]* passed, 0 failed$$' $(BUILD)/logic/tb_ottgmc_cal_gates.log
+
+# Design benches of the review findings
+# Each run takes one core, so `make -j 2 review-benches` keeps two simulations going. A run whose operating
+# point fell back to a transient one fails, because its AC figures would come from a latched state.
+
+REVIEW := $(BUILD)/review
+
+REVIEW_CORNERS_buffer_dc    := typical slow_hot slow_cold fast_cold
+REVIEW_CORNERS_switch_ron   := typical slow_hot slow_cold fast_cold
+REVIEW_CORNERS_replica_ramp := typical slow_cold slow_hot
+REVIEW_CORNERS_gm_unit      := typical slow_hot slow_cold fast_cold
+REVIEW_AT_buffer_dc         := --at vdd=1.08,1.2,1.32
+
+REVIEW_BENCHES := buffer_dc switch_ron replica_ramp gm_unit
+REVIEW_LOGS := $(foreach bench,$(REVIEW_BENCHES),$(foreach corner,$(REVIEW_CORNERS_$(bench)),$(REVIEW)/$(bench)-$(corner).log))
+
+.PHONY: review-benches
+review-benches: $(REVIEW_LOGS)
+
+define review_run
+$(REVIEW)/$(1)-$(2).log: bench/$(1).sp signoff/ottgmc.toml $(wildcard spice/*.spice)
+	mkdir -p $(REVIEW)
+	signoff sim -j 1 --out $(REVIEW)/$(1)-$(2) signoff/ottgmc.toml $(1) --corner $(2) $(REVIEW_AT_$(1)) \
+	  > $$@.part 2>&1 || { cat $$@.part; exit 1; }
+	logs=$$$$(ls $(REVIEW)/$(1)-$(2)/spec/$(1)/*/run.log) && ! grep -il 'transient op' $$$$logs \
+	  || { cat $$@.part; exit 1; }
+	mv $$@.part $$@
+	cat $$@
+endef
+
+$(foreach bench,$(REVIEW_BENCHES),$(foreach corner,$(REVIEW_CORNERS_$(bench)),$(eval $(call review_run,$(bench),$(corner)))))

@@ -68,24 +68,47 @@ the degenerated pair and the squeeze of the falling side's cascode near the end 
 replica array is 0.879 of a filter unit, which puts the decision between codes 15 and 16 at typical.
 The correction is a typical-corner figure, and its spread over corners is not yet measured.
 
-**Comparator decided by its latch.** The NAND latch hung straight on the StrongARM outputs loaded
-them by its state, which gave an offset of several mV of either sign. Inverters now sit between the
-two, and the comparator resolves 0.5 mV.
+**Comparator latched on kickback.** With the tails clocked by strobe, the pair sources swung at every
+strobe edge and kicked the held replica outputs about 9 mV against the stiff reference side, which
+decided wrongly. The tails are now current sources that stay on whenever pd is low, and only the
+precharge devices are clocked.
 
-**Grouped pairs do not reject common mode alone.** The pair on the replica's high side runs 0.4 V
-above the low-side pair, and with equal tails a 20 mV common-mode error moved the threshold by 10 mV.
-The low-side tail is three times wider, which brings it to about 1.5 mV.
+**Equal tails gave the two pairs a 1.2 gm ratio.** The high-side pair's tail sits 0.35 V higher, and the
+tail devices' drain conductance gave it that much more current, so a replica common-mode error did not
+cancel. The high-side tail has 7 units against 8. A 20 mV common-mode error still moves the trip by
+-1.75 to +1.25 mV across the corners, because the pairs' headroom differs with temperature.
 
 **vcm 70 mV low.** The bias's vcm generator copied a weak-inversion input device. With the unit's
 8/1 um input device in moderate inversion, the copy is now 2/1 um at 10 uA on 12 resistor units,
-which gives 0.686 V at typical against 0.68 V in the filter's tuning runs.
+which gives 0.681 V at typical against 0.68 V in the filter's tuning runs. The resistor's drop grows
+with the reference current and the rppd corner, so vcm reaches 0.816 V at slow_hot, where the
+comparator's high-side pair runs out of headroom (open).
+
+Bias
+----
+
+**Reference current moved 13% over supply.** Halo devices in weak inversion gain about 6% a 100 mV of
+drain voltage, and the K pair's drain followed vdd. Cascodes with their gates on vcm took it to 3%.
+
+**Cascoded core stuck at zero current when cold.** The start-up sensed ngate, which charges high while
+vcm, and so the cascodes, are still off. The kick now senses vcm and pulls pgate to vss.
+
+**bias_ok rose at 1 to 3% of the final current.** The detector compared against a PMOS copy that the
+kick overdrives. It now compares two currents that depend only on vbn.
+
+**140% current overshoot at start-up.** A weaker kick device (0.5/2 um) removed it.
 
 Simulation
 ----------
 
 **Operating points that fall back to transient.** With the bias cell in place, the stability deck's
-operating point failed gmin and source stepping. A nodeset on vbn and vcm was tried first; it still
-fell back to the transient operating point.
+operating point failed gmin and source stepping and fell back to a transient operating point, even
+with a nodeset on vbn and vcm. The sign-off notes such runs. Not mended yet.
+
+**Timestep too small at clock edges.** Two of four mismatch samples of the calibration run stopped
+with a timestep too small, one on the replica's source node when it powered up and one on clk. The
+replica's outputs now go to vss in power-down, so nothing floats before power-up, and the transient
+runs with trtol=1 against the default 7, which costs about 40% more CPU time.
 
 **ngspice control language.** In a control block '>' redirects output, so comparisons are written
 with gt. A vector of one plot is gone after the next analysis, so values that later analyses need

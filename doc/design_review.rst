@@ -95,9 +95,8 @@ Second reading
      - Grouping the comparator pairs by signal and reference leaves both pairs fully steered.
      - fixed in part
      - The pairs are (outp, refp) and (outn, refn), each with its own tail, the second pair's drains crossed.
-       The two pairs sit 0.4 V apart in common mode, so equal tails rejected a 20 mV common-mode error only
-       by half. The low-side tail is three times wider, and the threshold now moves about 1.5 mV for 20 mV.
-       Listed as open until the spread over corners is measured.
+       The two pairs sit 0.4 V apart in common mode, so their tails are 7 and 8 units to match their gm. A
+       20 mV common-mode error still moves the trip by -1.75 to +1.25 mV over the corners. Listed as open.
    * - 2
      - The replica integrates its own offset, which the budget omits.
      - still open, listed

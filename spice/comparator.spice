@@ -45,7 +45,7 @@ xinvn integr vn sourceb vss sg13_lv_nmos w=24u l=2u ad=8.16p as=8.16p pd=48.68u 
 xinrn integl rn sourceb vss sg13_lv_nmos w=24u l=2u ad=8.16p as=8.16p pd=48.68u ps=48.68u
 
 * latch
-xlatnl latchl latchr integl vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xlatnl latchl latchr integl vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 2 um2 a device, matching behind the pairs' gain
 xlatnr latchr latchl integr vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xlatpl latchl latchr vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xlatpr latchr latchl vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
