@@ -5,9 +5,6 @@ vdd vdd 0 {vdd}
 vhi hi 0 {vdd}
 xbias vdd vbn vcm bias_ok vdd 0 bias
 .nodeset v(vbn)=0.38 v(vcm)=0.68
-* The off groups of the coupling arrays leave bottom plates that only leakage holds, and at slow_cold the
-* operating point falls back to a transient one. A 1 Gohm shunt on every node fixes that and moves vcm by 0.5 mV.
-.option rshunt=1e9
 ecm cm 0 vcm 0 1
 
 * gain, inputs at vcm as node 2 of biquad A holds them

@@ -33,18 +33,22 @@ vhsp osp up 0
 vhsn osn down 0
 
 * gout of each side at that level
-* The feedback gate is held for AC by a large capacitor, so that driving one side alone reads that side's
-* output conductance and not the common-mode loop.
+* Each feedback gate takes its DC level from a held copy with no AC drive, so that driving one side alone
+* reads that side's output conductance and not the common-mode loop.
+xur cm cm orp orn cfr bpr vbn vcm vdd 0 gm
+xcr orp orn vcm cfr bpr vbn vdd 0 cmfb
+vhrp orp up 0
+vhrn orn down 0
+efh cfh 0 cfr 0 1
 xuh cm cm ohp ohn cfh bph vbn vcm vdd 0 gm
-xch ohp ohn vcm cfh bph vbn vdd 0 cmfb
+xch ohp ohn vcm cfhloop bph vbn vdd 0 cmfb
 vhhp ohp up dc 0 ac 1
 vhhn ohn down 0
-cfreezeh cfh 0 1
+efl cfl 0 cfr 0 1
 xul cm cm olp oln cfl bpl vbn vcm vdd 0 gm
-xcl olp oln vcm cfl bpl vbn vdd 0 cmfb
+xcl olp oln vcm cflloop bpl vbn vdd 0 cmfb
 vhlp olp up 0
 vhln oln down dc 0 ac 1
-cfreezel cfl 0 1
 
 * integrator on the 20 MHz unit capacitor
 vip iip cm dc 0 ac 0.5

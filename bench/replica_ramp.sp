@@ -5,9 +5,6 @@ vdd vdd 0 {vdd}
 vhi hi 0 {vdd}
 xbias vdd vbn vcm bias_ok vdd 0 bias
 .nodeset v(vbn)=0.38 v(vcm)=0.68
-* Fine bits that are off leave bottom plates that only leakage holds, and at slow_cold the operating point
-* falls back to a transient one. A 1 Gohm shunt on every node fixes that and moves vcm by 0.5 mV.
-.option rshunt=1e9
 
 * reset, integrate for 100 ns between edge midpoints, hold, then one reset period after the ramp
 * Reset is low for the operating point, so that the AC runs see the outputs open.

@@ -32,6 +32,10 @@ xbfb sbfb 0 lo vdd sg13_lv_pmos w={wbfb} l=0.13u ng={ceil(wbfb/5u)} ad={wbfb*0.2
 vdfb a sdfb 0
 xdfb sdfb 0 lo vdd sg13_lv_pmos w={wdfb} l=0.13u ng={ceil(wdfb/5u)} ad={wdfb*0.22u} as={wdfb*0.22u} pd={wdfb+ceil(wdfb/5u)*0.5u} ps={wdfb+ceil(wdfb/5u)*0.5u}
 
+* a 1 pF cap_cmim, sized as the arrays size theirs, for the corner's capacitance
+vcref cref 0 dc 0 ac 1
+xcref cref 0 cap_cmim w={(sqrt(0.0256+6*1p*1e15)-0.16)/3*1e-6} l={(sqrt(0.0256+6*1p*1e15)-0.16)/3*1e-6}
+
 * replica input gate, as drawn
 vin a sin 0
 xinn sin vdd lo 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -43,6 +47,12 @@ xrstn srst vdd lo 0 sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.8u ps=
 xrstp srst 0 lo vdd sg13_lv_pmos w=30u l=0.13u ng=6 ad=5.7p as=7.2p pd=32.3u ps=42.9u
 
 .control
+* the corner's capacitance, for each branch's R C
+ac lin 1 1meg 1meg
+let cap_scale = abs(imag(i(vcref)))/(2*pi*1meg*1p)
+print cap_scale
+set keep_scale = "$&cap_scale"
+
 op
 let vcm_mv = v(vcm)*1e3
 let cx_ron10_ohm = 1m/i(vcx10)
@@ -59,16 +69,16 @@ let cxa_df_ohm = 1m/i(vdfa)
 let cxb_a4_ohm = 1m/i(va4b)
 let cxb_bf_ohm = 1m/i(vbfb)
 let cxb_df_ohm = 1m/i(vdfb)
-let cxa_a4_rc_pct = 100*cxa_a4_ohm*(0.6*0.2494p*16/31)*2*pi*20meg
-let cxa_bf_rc_pct = 100*cxa_bf_ohm*(0.7*0.2494p)*2*pi*10meg
-let cxa_df_rc_pct = 100*cxa_df_ohm*(2.8*0.2494p)*2*pi*2.5meg
-let cxb_a4_rc_pct = 100*cxb_a4_ohm*(0.6*0.5113p*16/31)*2*pi*20meg
-let cxb_bf_rc_pct = 100*cxb_bf_ohm*(0.7*0.5113p)*2*pi*10meg
-let cxb_df_rc_pct = 100*cxb_df_ohm*(2.8*0.5113p)*2*pi*2.5meg
+let cxa_a4_rc_pct = 100*cxa_a4_ohm*(0.6*0.2494p*16/31)*$keep_scale*2*pi*20meg
+let cxa_bf_rc_pct = 100*cxa_bf_ohm*(0.7*0.2494p)*$keep_scale*2*pi*10meg
+let cxa_df_rc_pct = 100*cxa_df_ohm*(2.8*0.2494p)*$keep_scale*2*pi*2.5meg
+let cxb_a4_rc_pct = 100*cxb_a4_ohm*(0.6*0.5113p*16/31)*$keep_scale*2*pi*20meg
+let cxb_bf_rc_pct = 100*cxb_bf_ohm*(0.7*0.5113p)*$keep_scale*2*pi*10meg
+let cxb_df_rc_pct = 100*cxb_df_ohm*(2.8*0.5113p)*$keep_scale*2*pi*2.5meg
 print cxa_a4_ohm cxa_a4_rc_pct cxa_bf_ohm cxa_bf_rc_pct cxa_df_ohm cxa_df_rc_pct
 print cxb_a4_ohm cxb_a4_rc_pct cxb_bf_ohm cxb_bf_rc_pct cxb_df_ohm cxb_df_rc_pct
 
 * The reset gate shorts the two sides, so it sees half of one side's array, at code 31 the largest.
-let rst_rc_pct = 100*rst_ron_ohm*(8*1.0691p*1.3 - 0.34p)/2*2*pi*2.5meg
+let rst_rc_pct = 100*rst_ron_ohm*(8*1.0691p*1.3 - 0.34p)/2*$keep_scale*2*pi*2.5meg
 print rst_rc_pct
 .endc

@@ -59,6 +59,13 @@ and at R_o G = 0.15 its output rose 0.8 dB at the edge. Its current was doubled 
 and the pair now takes 18% more current than the diodes, which brought its DC loss from 0.45 to
 0.04 dB. The ripple in the 20 MHz mode fell from 1.36 to 0.24 dB at code 16.
 
+**THD of -44.7 dBc from the buffer.** The tone run at typical missed the THD row by 0.3 dB. The buffer
+alone, on the same 50 mV differential tone, gives -42.3 dBc, and -63.8 dBc when its pair and diodes carry
+equal currents. In weak inversion the pair's tanh and the diodes' inverse cancel only at equal currents,
+so the 18% that makes up the buffer's DC loss costs its linearity. The loss comes from the pair's
+output conductance at L = 0.3 um. A longer pair would cure it, but its larger gate adds about 0.15 pF to
+node 2 of biquad A, which that node's group A cannot give up. Not mended yet.
+
 Calibration
 -----------
 
@@ -109,6 +116,13 @@ with a nodeset on vbn and vcm. The sign-off notes such runs. Not mended yet.
 with a timestep too small, one on the replica's source node when it powered up and one on clk. The
 replica's outputs now go to vss in power-down, so nothing floats before power-up, and the transient
 runs with trtol=1 against the default 7, which costs about 40% more CPU time.
+
+**Run times over plan.** One calibrate run at typical takes about 22 minutes of CPU (7.5 us of
+transient at 1 ns and four AC sweeps, with trtol=1), against 5 minutes in the plan, and one tone run
+(11.5 us) takes 23 minutes. The 121 standard cells of the logic alone take about 6 minutes of the
+calibration transient, because their clock edges set the time step. With the rows' 16 calibrate runs a
+whole sign-off needs about an hour on 8 cores. Nothing was cut yet: the 40-cycle wait, the clock and the
+1 ns step are all what the rows need.
 
 **ngspice control language.** In a control block '>' redirects output, so comparisons are written
 with gt. A vector of one plot is gone after the next analysis, so values that later analyses need
