@@ -91,6 +91,12 @@ which gives 0.681 V at typical against 0.68 V in the filter's tuning runs. The r
 with the reference current and the rppd corner, so vcm reaches 0.816 V at slow_hot, where the
 comparator's high-side pair runs out of headroom (open).
 
+**Everything stops at slow_hot.** The design benches at ss, 1.08 V and 125 C show vcm at 0.82 V, because
+the reference current rises to 11.7 uA and both the copy's Vgs and its resistor drop climb with it. The
+PMOS sources then have 0.26 V against 0.32 V of saturation voltage, so a unit's G/gout falls to 3.3, the
+buffer's output sits 0.29 V below vcm and the replica's ramp reaches 0.61 of ideal. A lower,
+temperature-flat vcm or PMOS sources with far more W/L is needed. Not mended yet.
+
 Bias
 ----
 
