@@ -55,7 +55,9 @@ xdut inp inn outp outn vcm refp refn clk en mode1 mode0 trim_ovr trim_in4 trim_i
 
 .control
 save done code4 code3 code2 code1 code0 vdd
-tran 1n 7.5u
+* The run starts from rest instead of an operating point: with everything powered down, the operating
+* point failed or took tens of minutes at the cold corners.
+tran 1n 7.5u uic
 meas tran done_at when v(done)=0.6 rise=1
 let done_us = (done_at - 200n)*1e6
 meas tran c4 find v(code4) at=7.4u

@@ -53,9 +53,13 @@ coutn outn 0 0.2p
 xdut inp inn outp outn vcm refp refn clk en mode1 mode0 trim_ovr trim_in4 trim_in3 trim_in2 trim_in1 trim_in0
 + done code4 code3 code2 code1 code0 vdd 0 ottgmc
 
+.option trtol=1
+
 .control
 save done outp outn inp inn vdd vdd#branch
-tran 1n 11.5u
+* The run starts from rest instead of an operating point: with everything powered down, the operating
+* point failed or took tens of minutes at the cold corners.
+tran 1n 11.5u uic
 meas tran done_at when v(done)=0.6 rise=1
 meas tran supply find v(vdd) at=11u
 meas tran current avg vdd#branch from=8.5u to=11.5u

@@ -120,8 +120,15 @@ with a nodeset on vbn and vcm. The sign-off notes such runs. Not mended yet.
 
 **Timestep too small at clock edges.** Two of four mismatch samples of the calibration run stopped
 with a timestep too small, one on the replica's source node when it powered up and one on clk. The
-replica's outputs now go to vss in power-down, so nothing floats before power-up, and the transient
-runs with trtol=1 against the default 7, which costs about 40% more CPU time.
+replica's outputs now go to vss in power-down, so nothing floats before power-up. trtol=1 against the
+default 7 let the clk case through, at about 40% more CPU time. It is kept in the tone run, and
+dropped from the calibrate runs to keep a whole sign-off inside CI's time.
+
+**Operating points at the cold corners.** With everything powered down at t = 0, the operating point
+before the calibration transient failed at fast_cold and ran into the time-out at slow_cold, in a
+transient operating point that had not finished after 40 minutes. The calibrate and tone runs now start
+from rest (uic), since the logic is reset by en low anyway. The operating point of the AC sweeps after
+the calibration can still fail (typical, mismatch sample 2), which voids that run.
 
 **Run times over plan.** One calibrate run at typical takes about 22 minutes of CPU (7.5 us of
 transient at 1 ns and four AC sweeps, with trtol=1), against 5 minutes in the plan, and one tone run
