@@ -25,21 +25,33 @@ design notes and the review of the plan.
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), simulated by `signoff sim` at the corner named, with
-the mismatch samples that the specification's rows draw. The worst over the samples is given.
+Every figure comes from the schematic (no layout is drawn yet), with estimated wire loads, simulated by
+`signoff sim` on the bench named, at the corner given and with the mismatch samples that the
+specification's rows draw. This is a first cut: it works at typical and misses most rows at slow_hot,
+where vcm climbs to 0.82 V. signoff/pending lists every row not met, with its figures.
 
-| Figure | Limit | Result | Run, corner |
-|---|---|---|---|
-| edge error after calibration, 20 / 10 / 5 / 2.5 MHz | ±8% | see below | calibrate, typical, samples 2 and 3 |
-| done after enable | 10 µs | 6.0 µs | calibrate, typical |
-| ripple, 20 MHz mode | 0.5 dB | 0.66 dB | calibrate, typical |
-| attenuation at 4 × edge | 45 dB | 60.8 dB | calibrate, typical |
-| input noise, 10 kHz to 20 MHz | 600 µVrms | 443 µVrms | noise, typical |
-| bias settling after ramp or enable | 3 µs | 2.46 µs | startup, typical |
-| least CMFB phase margin | 45° | 88° | stability, typical |
+| Figure | Limit | typical | slow_hot | slow_cold | fast_cold | Bench |
+|---|---|---|---|---|---|---|
+| edge error, 20 MHz mode | ±8% | -1.3 to +2.0% | -82% | | | calibrate |
+| edge error, 10 MHz mode | ±8% | -1.2 to +2.1% | -78% | | | calibrate |
+| edge error, 5 MHz mode | ±8% | -0.7 to +2.6% | -76% | | | calibrate |
+| edge error, 2.5 MHz mode | ±8% | -0.4 to +3.0% | -75% | | | calibrate |
+| code found (of 0 to 31) | | 15 to 18 | 31 | | | calibrate |
+| done after enable | 10 µs | 6.0 µs | 6.1 µs | | | calibrate |
+| ripple, 20 MHz mode | 0.5 dB | 0.38 to 1.12 dB | 2.4 dB | | | calibrate |
+| attenuation at 4 × edge, 20 MHz mode | 45 dB | 60.5 to 61.5 dB | 35 to 45 dB | | | calibrate |
+| gain at 1 MHz, 20 MHz mode | ±1 dB | -0.54 dB | | | | tone |
+| THD, 100 mVpp out at 1 MHz | -45 dBc | -44.7 dBc | | | | tone |
+| power after calibration | 2.0 mW | 1.93 mW | | | | tone |
+| input noise, 10 kHz to 20 MHz | 600 µVrms | 443 µVrms | | | | noise |
+| bias settling to 2% | 3 µs | 2.03 µs | 2.63 µs | 2.20 µs | 3.02 µs | startup |
+| least CMFB phase margin | 45° | 95° | no crossing | no crossing | no crossing | stability |
+| logic bench failures, checks, unknown outputs | 0, ≥64, 0 | 0, 3293, 0 | | | | logic |
 
-The table is replaced by the sign-off's own, build/signoff/ottgmc/spec/table.md, once a whole run has
-been made.
+The typical calibrate figures come from three of its four mismatch samples. The fourth, and the first
+slow_hot sample, gave no figures because the AC operating point after the calibration failed. Blank cells
+were not measured in these runs. The sign-off writes its own table, build/signoff/ottgmc/spec/table.md,
+in every whole run.
 
 ## Set-up and use
 
