@@ -209,7 +209,7 @@ Finding 4, unit transconductor
 Bench gm_unit: one unit and its CMFB. G comes from AC with the outputs held at vcm. G/gout is given with both
 outputs at vcm, and for the side at vcm+0.2 V and the side at vcm-0.2 V while the other sits at the opposite
 level, with the feedback gate held at its DC level. The excess phase is that of the unit on 1.217 pF a side at
-20 MHz, less -90 degrees and less the lead of the unit's own loss, so a negative figure is a lag.
+20 MHz, less -90 degrees and less the phase advance of the unit's own loss, so a negative figure is a lag.
 
 .. list-table::
    :header-rows: 1
