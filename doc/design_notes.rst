@@ -122,7 +122,9 @@ with a nodeset on vbn and vcm. The sign-off notes such runs. Not mended yet.
 with a timestep too small, one on the replica's source node when it powered up and one on clk. The
 replica's outputs now go to vss in power-down, so nothing floats before power-up. trtol=1 against the
 default 7 let the clk case through, at about 40% more CPU time. It is kept in the tone run, and
-dropped from the calibrate runs to keep a whole sign-off inside CI's time.
+dropped from the calibrate runs to keep a whole sign-off inside CI's time. Without it, 4 of the 16
+calibrate runs stop at a pin edge (clk, en or mode1), which voids them. Smoother pin drive is the next
+thing to try.
 
 **Operating points at the cold corners.** With everything powered down at t = 0, the operating point
 before the calibration transient failed at fast_cold and ran into the time-out at slow_cold, in a
