@@ -7,6 +7,7 @@
 vdd vdd 0 {vdd}
 
 * enable at 200 ns, 10 MHz clock, both with 1 ns edges through 50 ohm
+* done is taken after enable, since the logic outputs settle from rest in the first nanoseconds.
 ven enr 0 pulse(0 {vdd} 200n 1n 1n 1 2)
 ren enr en 50
 vclk clkr 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
@@ -58,7 +59,7 @@ save done code4 code3 code2 code1 code0 vdd
 * The run starts from rest instead of an operating point: with everything powered down, the operating
 * point failed or took tens of minutes at the cold corners.
 tran 1n 7.5u uic
-meas tran done_at when v(done)=0.6 rise=1
+meas tran done_at when v(done)=0.6 rise=1 td=210n
 let done_us = (done_at - 200n)*1e6
 meas tran c4 find v(code4) at=7.4u
 meas tran c3 find v(code3) at=7.4u

@@ -60,7 +60,7 @@ save done outp outn inp inn vdd vdd#branch
 * The run starts from rest instead of an operating point: with everything powered down, the operating
 * point failed or took tens of minutes at the cold corners.
 tran 1n 11.5u uic
-meas tran done_at when v(done)=0.6 rise=1
+meas tran done_at when v(done)=0.6 rise=1 td=210n
 meas tran supply find v(vdd) at=11u
 meas tran current avg vdd#branch from=8.5u to=11.5u
 let power_mw = -current*supply*1e3

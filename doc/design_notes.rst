@@ -132,6 +132,10 @@ transient operating point that had not finished after 40 minutes. The calibrate 
 from rest (uic), since the logic is reset by en low anyway. The operating point of the AC sweeps after
 the calibration can still fail (typical, mismatch sample 2), which voids that run.
 
+**done read before enable.** Started from rest, the logic's outputs pass through the logic threshold in
+the first nanoseconds, and at slow_cold the measure took that edge for done (-0.2 us). The measure now
+starts after the enable edge.
+
 **Run times over plan.** One calibrate run at typical takes about 22 minutes of CPU (7.5 us of
 transient at 1 ns and four AC sweeps, with trtol=1), against 5 minutes in the plan, and one tone run
 (11.5 us) takes 23 minutes. The 121 standard cells of the logic alone take about 6 minutes of the
