@@ -59,7 +59,7 @@ and at R_o G = 0.15 its output rose 0.8 dB at the edge. Its current was doubled 
 and the pair now takes 18% more current than the diodes, which brought its DC loss from 0.45 to
 0.04 dB. The ripple in the 20 MHz mode fell from 1.36 to 0.24 dB at code 16.
 
-**THD of -44.7 dBc from the buffer.** The tone run at typical missed the THD row by 0.3 dB. The buffer
+**THD of -44 dBc from the buffer.** The tone runs at typical missed the THD row (-44.7 dBc, and -43.6 dBc once the run started from rest). The buffer
 alone, on the same 50 mV differential tone, gives -42.3 dBc, and -63.8 dBc when its pair and diodes carry
 equal currents. In weak inversion the pair's tanh and the diodes' inverse cancel only at equal currents,
 so the 18% that makes up the buffer's DC loss costs its linearity. The loss comes from the pair's

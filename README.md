@@ -40,10 +40,10 @@ where vcm climbs to 0.82 V. signoff/pending lists every row not met, with its fi
 | done after enable | 10 µs | 6.0 µs | 6.1 µs | | | calibrate |
 | ripple, 20 MHz mode | 0.5 dB | 0.38 to 1.12 dB | 2.4 dB | | | calibrate |
 | attenuation at 4 × edge, 20 MHz mode | 45 dB | 60.5 to 61.5 dB | 35 to 45 dB | | | calibrate |
-| gain at 1 MHz, 20 MHz mode | ±1 dB | -0.54 dB | | | | tone |
-| THD, 100 mVpp out at 1 MHz | -45 dBc | -44.7 dBc | | | | tone |
+| gain at 1 MHz, 20 MHz mode | ±1 dB | -0.31 dB | | | | tone |
+| THD, 100 mVpp out at 1 MHz | -45 dBc | -43.6 dBc | | | | tone |
 | power after calibration | 2.0 mW | 1.93 mW | | | | tone |
-| input noise, 10 kHz to 20 MHz | 600 µVrms | 443 µVrms | | | | noise |
+| input noise, 10 kHz to 20 MHz | 600 µVrms | 438 µVrms | | | | noise |
 | bias settling to 2% | 3 µs | 2.03 µs | 2.63 µs | 2.20 µs | 3.02 µs | startup |
 | least CMFB phase margin | 45° | 95° | no crossing | no crossing | no crossing | stability |
 | logic bench failures, checks, unknown outputs | 0, ≥64, 0 | 0, 3293, 0 | | | | logic |
