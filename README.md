@@ -48,10 +48,11 @@ where vcm climbs to 0.82 V. signoff/pending lists every row not met, with its fi
 | least CMFB phase margin | 45° | 95° | no crossing | no crossing | no crossing | stability |
 | logic bench failures, checks, unknown outputs | 0, ≥64, 0 | 0, 3293, 0 | | | | logic |
 
-The typical calibrate figures come from three of its four mismatch samples. The fourth, and the first
-slow_hot sample, gave no figures because the AC operating point after the calibration failed. Blank cells
-were not measured in these runs. The sign-off writes its own table, build/signoff/ottgmc/spec/table.md,
-in every whole run.
+The typical calibrate figures come from the mismatch samples whose runs completed: samples 1, 3 and 4 of
+a whole sign-off run with trtol=1, and samples 1 and 3 of the clean-clone run in the final configuration,
+which gave the same codes and figures for those two. The other runs stop with a timestep too small at a
+pin edge, or lose their AC operating point after the calibration, and give no figures. Blank cells were
+not measured. The sign-off writes its own table, build/signoff/ottgmc/spec/table.md, in every whole run.
 
 ## Set-up and use
 
