@@ -1,10 +1,9 @@
 """Edge, ripple and attenuation of the four modes that bench/calibrate.sp wrote."""
 
 import os
-import sys
 from pathlib import Path
 
-from ottgmc import data, response
+from ottgmc import data, post, response
 
 MODES = {"20m": (0, 20e6), "10m": (1, 10e6), "5m": (2, 5e6), "2m5": (3, 2.5e6)}
 
@@ -22,8 +21,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (data.DataError, KeyError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.run_script(main)

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from ottgmc import data, transient
+from ottgmc import data, post, transient
 
 BANDS = {"settle_us": 0.02, "settle_fine_us": 0.005}
 STARTS = {"startup_ramp.txt": 1.2e-6, "startup_enable.txt": 1.0e-6}
@@ -29,8 +29,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (data.DataError, KeyError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.run_script(main)

@@ -1,10 +1,9 @@
 """Gain and THD of the 1 MHz tone that bench/tone.sp wrote, over its last three periods."""
 
 import os
-import sys
 from pathlib import Path
 
-from ottgmc import data, tone
+from ottgmc import data, post, tone
 
 FREQUENCY = 1e6
 START = 8.5e-6
@@ -19,8 +18,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (data.DataError, KeyError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.run_script(main)

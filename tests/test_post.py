@@ -126,3 +126,15 @@ def test_module_entry_point(tmp_path):
     assert bad.returncode != 0
     assert bad.stdout == ""
     assert bad.stderr.startswith("error:")
+
+
+def test_run_script_turns_a_missing_record_into_exit_1(capsys):
+    from ottgmc import data, post
+
+    def main():
+        data.read_columns("tests/cases/no_such_file.txt", 2)
+
+    with pytest.raises(SystemExit) as caught:
+        post.run_script(main)
+    assert caught.value.code == 1
+    assert capsys.readouterr().err.startswith("error:")

@@ -82,6 +82,15 @@ def _parser():
     return parser
 
 
+def run_script(function):
+    """Run a bench post script's main, turning a bad or missing record into an error line and exit 1."""
+    try:
+        function()
+    except (DataError, KeyError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def main(argv=None):
     arguments = _parser().parse_args(argv)
     try:
