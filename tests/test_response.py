@@ -37,11 +37,15 @@ def test_reference_gain_outside_data():
         reference_gain(freq, first_order_db(freq, 2.5e6), 2.5e6)
 
 
-def test_edge_on_piecewise_line():
-    # flat to 1 MHz, then -10 dB a decade, so the -3 dB point is exactly 10^6.3 Hz
-    freq = np.array([1e4, 1e5, 1e6, 1e7])
-    gain = np.array([0.0, 0.0, 0.0, -10.0])
-    assert edge(freq, gain, 2e6) == pytest.approx(10**6.3, rel=1e-12)
+def test_edge_on_cubic_in_log_frequency():
+    # gain = -(log10 f - 4)^3 on a grid of a quarter decade, which the interpolation follows exactly
+    freq = 10 ** np.arange(4.0, 8.01, 0.25)
+    gain = -((np.log10(freq) - 4) ** 3)
+    target = 10**6.5
+    expected = 10 ** (4 + (0.5**3 + 3) ** (1 / 3))
+    assert edge(freq, gain, target) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(10**5.462009, rel=1e-6)
+    # straight lines between the points read 1.4% low here
 
 
 @pytest.mark.parametrize("pole_hz", [2.5e6, 5e6, 10e6, 20e6])
@@ -66,6 +70,14 @@ def test_edge_butterworth(order):
 def test_edge_elliptic_at_5_mhz():
     freq = grid()
     assert edge(freq, elliptic.response_db(freq, 5e6), 5e6) == pytest.approx(5e6, rel=5e-3)
+
+
+@pytest.mark.parametrize("target", [2.5e6, 20e6])
+def test_edge_at_sweep_density_matches_dense_grid(target):
+    # the benches sweep 100 points a decade; straight-line interpolation read 3e-4 low there
+    sparse, dense = grid(1e4, 2e8, 100), grid(1e4, 2e8, 20000)
+    exact = edge(dense, elliptic.response_db(dense, target), target)
+    assert edge(sparse, elliptic.response_db(sparse, target), target) == pytest.approx(exact, rel=2e-5)
 
 
 def test_edge_measured_from_reference_not_from_zero_db():

@@ -86,8 +86,10 @@ def test_window_not_covered():
         thd_dbc(time[time > 0.5 / F0], value[time > 0.5 / F0], F0, 0.0, 10)
 
 
-def test_window_too_sparse():
-    time = uniform_time(periods=12, per_period=8)
+@pytest.mark.parametrize("per_period", [8, 90])
+def test_window_too_sparse(per_period):
+    # a transient with 5 ns steps gives 200 points a microsecond; under 100 a period the harmonics alias
+    time = uniform_time(periods=12, per_period=per_period)
     with pytest.raises(DataError, match="points"):
         thd_dbc(time, tone(time, [0.05, 1e-3]), F0, 1 / F0, 10)
 

@@ -37,11 +37,18 @@ def edge(freq, gain_db, target):
     if fallen.size == 0:
         raise DataError(f"gain never falls 3 dB below {reference:.4g} dB up to {freq[-1]:g} Hz")
 
-    # log-frequency interpolation in the bracket
+    # cubic through the two points either side of the crossing, in log frequency
+    # Straight lines between the points of a 100-a-decade sweep read the edge 0.03 to 0.06% low.
     i = fallen[0]
+    chosen = np.arange(max(i - 2, 0), min(i + 2, points.size))
+    logs = np.log10(points[chosen])
+    shape = np.polynomial.Polynomial.fit(logs, gains[chosen] - level, deg=chosen.size - 1)
     low, high = np.log10(points[i - 1]), np.log10(points[i])
-    fraction = (gains[i - 1] - level) / (gains[i - 1] - gains[i])
-    return float(10 ** (low + fraction * (high - low)))
+    roots = [root.real for root in shape.roots() if abs(root.imag) < 1e-9 and low <= root.real <= high]
+    if not roots:
+        fraction = (gains[i - 1] - level) / (gains[i - 1] - gains[i])
+        roots = [low + fraction * (high - low)]
+    return float(10 ** min(roots))
 
 
 def edge_error_pct(edge_hz, target):

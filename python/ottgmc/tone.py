@@ -5,7 +5,7 @@ import numpy as np
 from .data import DataError, checked_curve
 
 SAMPLES_PER_PERIOD = 1024
-MIN_POINTS_PER_PERIOD = 16
+MIN_POINTS_PER_PERIOD = 100
 
 
 def _spectrum(time, value, f0, start, periods):
