@@ -18,8 +18,8 @@ $(VENV): pyproject.toml
 	.venv/bin/pip install -q -e ".[test]"
 	touch $(VENV)
 
-# The README's test command: Python measurement tests, the logic bench, and the logic netlist build.
-test: pytest logic-test logic
+# The README's test command: Python measurement tests, the logic bench on RTL and on gates, and the logic netlist build.
+test: pytest logic-test logic logic-gate-test
 
 pytest: $(VENV)
 	$(PYTHON) -m pytest -q tests
@@ -44,10 +44,16 @@ LOGIC_NETLIST := $(BUILD)/logic/ottgmc_cal.spice
 LOGIC_GATES   := $(BUILD)/logic/ottgmc_cal.v
 STDCELL_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-logic: $(LOGIC_NETLIST)
+LOGIC_STATE   := $(BUILD)/logic/ottgmc_cal_state.spice
 
-$(LOGIC_NETLIST) $(LOGIC_GATES): $(LOGIC_RTL) scripts/logic_netlist.py $(VENV)
+logic: $(LOGIC_NETLIST) $(LOGIC_STATE)
+
+$(LOGIC_NETLIST) $(LOGIC_GATES) &: $(LOGIC_RTL) scripts/logic_netlist.py $(VENV)
 	$(PYTHON) scripts/logic_netlist.py --rtl $(LOGIC_RTL) --out $(BUILD)/logic
+
+# nodesets that carry the flops' state from the calibration transient into the AC operating points
+$(LOGIC_STATE): $(LOGIC_NETLIST) scripts/logic_state.py
+	$(PYTHON) scripts/logic_state.py $(LOGIC_NETLIST)
 
 # vvp's status is kept through the log, and the summary line must show no failure.
 logic-test: $(LOGIC_RTL) $(LOGIC_BENCH)

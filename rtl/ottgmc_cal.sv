@@ -1,8 +1,12 @@
-// Start-up calibration of the filter arrays. The logic leaves reset two clk edges after en and bias_ok are both
-// high, powers the replica and lets it settle for 40 cycles. A 5-bit successive approximation then spends three
-// cycles a bit: reset the replica with the trial code, integrate for one period, and hold while the comparator
-// strobes on the falling edge. The kept code drives the 23 array lines unless trim_ovr selects trim_in.
-module ottgmc_cal (
+// Start-up calibration of the filter arrays. Once en and bias_ok are both high, the logic leaves reset through a
+// two-flop synchroniser, powers the replica and lets it settle for SettleCycles cycles. Two 7-bit successive
+// approximations follow, the second with swap high and the comparator decision inverted, at three cycles a bit:
+// reset the replica with the trial code, integrate for one period, hold while the comparator strobes on the
+// falling edge. The final code is the mean of the two 7-bit codes truncated to five bits, and it drives the 23
+// array lines unless trim_ovr selects trim_in.
+module ottgmc_cal #(
+    parameter int SettleCycles = 40
+) (
     input  logic        clk,
     input  logic        en,
     input  logic        bias_ok,
@@ -15,28 +19,33 @@ module ottgmc_cal (
     output logic        rep_pd,
     output logic        rep_rst,
     output logic        rep_int,
+    output logic        swap,
     output logic        strobe,
-    output logic [4:0]  rep_code,
+    output logic [6:0]  rep_code,
     output logic [22:0] line
 );
 
-  localparam int SettleCycles = 40;
+  // The first search's register is idle until that search ends, so it counts the settling cycles instead of a
+  // counter of its own. It starts at 64, which makes the idle code 16.
+  localparam logic [6:0] SettleStart = 7'd64;
+  localparam logic [6:0] SettleEnd   = SettleStart + 7'(SettleCycles);
 
-  localparam logic [2:0] SETTLE    = 3'd0;
-  localparam logic [2:0] RESET     = 3'd1;
-  localparam logic [2:0] INTEGRATE = 3'd2;
-  localparam logic [2:0] HOLD      = 3'd3;
-  localparam logic [2:0] FINISHED  = 3'd4;
+  if (SettleCycles < 1 || SettleCycles > 63) begin : settle_range
+    $error("SettleCycles must be 1 to 63");
+  end
 
   logic       run;
   logic [1:0] sync;
   logic       rst_n;
-  logic [2:0] state;
-  logic [2:0] state_next;
-  logic [5:0] count;
-  logic [4:0] trial;
+  logic       settling;
+  logic       hold;
+  logic       keep;
   logic       last_bit;
-  logic [4:0] sar;
+  logic [6:0] sar;
+  logic [6:0] trial;
+  logic [6:0] sar_next;
+  logic [6:0] first;
+  logic [7:0] sum;
   logic [4:0] effective;
   logic       en_b;
   logic       en_c;
@@ -52,72 +61,70 @@ module ottgmc_cal (
 
   assign rst_n = sync[1];
 
-  // Sequencer
-  // SETTLE ends when count reaches 40, not 39, because rep_pd falls one cycle after release, so the replica is
-  // powered for 40 full cycles before the reset cycle of bit 4.
-  assign last_bit = trial[0];
+  // Replica power
+  // rep_pd is a gate, not a flop, so the replica powers up on the release edge itself. Only one of its inputs
+  // moves at any edge, so it cannot glitch.
+  assign rep_pd = !rst_n || done;
 
-  always_comb begin
-    state_next = state;
-    case (state)
-      SETTLE:    if (count == SettleCycles) state_next = RESET;
-      RESET:     state_next = INTEGRATE;
-      INTEGRATE: state_next = HOLD;
-      HOLD:      state_next = last_bit ? FINISHED : RESET;
-      default:   state_next = FINISHED;
-    endcase
-  end
+  // Bit phases
+  // rep_rst and rep_int are the phase state: reset (1 0), integrate (0 1), hold (0 0). Settling and done stay in
+  // reset.
+  assign settling = !swap && first != SettleEnd;
+  assign hold     = !rep_rst && !rep_int;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state <= SETTLE;
-      count <= '0;
+      rep_rst <= 1'b1;
+      rep_int <= 1'b0;
     end else begin
-      state <= state_next;
-      if (state == SETTLE) count <= count + 6'd1;
+      rep_rst <= hold || settling || done;
+      rep_int <= rep_rst && !settling && !done;
     end
+  end
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) strobe <= 1'b0;
+    else        strobe <= hold;
   end
 
   // Search register
-  // trial is one-hot on the bit under test, and sar holds the kept bits with the trial bit already set.
+  // The bit under test is the lowest set bit of sar, which saves a one-hot pointer of seven flops. A search ends
+  // on bit 0, and the first one hands its code to first.
+  assign trial    = sar & (~sar + 7'd1);
+  assign last_bit = sar[0];
+  assign keep     = dec ^ swap;  // the second search sees dec inverted
+  assign sar_next = (sar & ~trial) | (keep ? trial : 7'd0) | (trial >> 1);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      trial <= 5'b10000;
-      sar   <= 5'b10000;
-    end else if (state == HOLD) begin
-      trial <= trial >> 1;
-      sar   <= (sar & ~trial) | (dec ? trial : 5'b00000) | (trial >> 1);
+      sar   <= 7'b1000000;
+      first <= SettleStart;
+      swap  <= 1'b0;
+      done  <= 1'b0;
+    end else if (settling) begin
+      first <= first + 7'd1;
+    end else if (hold) begin
+      if (!last_bit) begin
+        sar <= sar_next;
+      end else if (!swap) begin
+        first <= sar_next;
+        sar   <= 7'b1000000;
+        swap  <= 1'b1;
+      end else begin
+        sar   <= sar_next;
+        done  <= 1'b1;
+      end
     end
   end
 
-  // Replica controls
-  // Every control leaves a flop so that rep_int rises and falls through the same path and is exactly one period.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      rep_pd  <= 1'b1;
-      rep_rst <= 1'b1;
-      rep_int <= 1'b0;
-      done    <= 1'b0;
-    end else begin
-      rep_pd  <= state_next == FINISHED;
-      rep_rst <= state_next == SETTLE || state_next == RESET || state_next == FINISHED;
-      rep_int <= state_next == INTEGRATE;
-      done    <= state_next == FINISHED;
-    end
-  end
-
-  // Comparator strobe
-  // The strobe rises half a period into the hold cycle and falls half a period after dec is taken.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) strobe <= 1'b0;
-    else        strobe <= state == HOLD;
-  end
-
-  assign code     = sar;
+  // Final code
+  // code moves with both registers during calibration and is final once done rises.
+  assign sum      = first + sar;
+  assign code     = sum[7:3];
   assign rep_code = sar;
 
   // Array line decoder
-  assign effective = trim_ovr ? trim_in : sar;
+  assign effective = trim_ovr ? trim_in : code;
   assign en_b      = mode != 2'b00;
   assign en_c      = mode[1];
   assign en_d      = mode == 2'b11;

@@ -17,8 +17,8 @@ PORTS = (
     + [f"trim_in{i}" for i in range(4, -1, -1)]
     + ["done"]
     + [f"code{i}" for i in range(4, -1, -1)]
-    + ["rep_pd", "rep_rst", "rep_int", "strobe"]
-    + [f"rep_code{i}" for i in range(4, -1, -1)]
+    + ["rep_pd", "rep_rst", "rep_int", "swap", "strobe"]
+    + [f"rep_code{i}" for i in range(6, -1, -1)]
     + [f"line{i}" for i in range(22, -1, -1)]
 )
 SUPPLIES = ["vdd", "vss"]

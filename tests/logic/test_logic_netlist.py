@@ -35,7 +35,7 @@ def ports_of(names):
             groups.setdefault(base, []).append(name)
         else:
             groups[name] = [name]
-    outputs = {"done", "code", "rep_pd", "rep_rst", "rep_int", "strobe", "rep_code", "line"}
+    outputs = {"done", "code", "rep_pd", "rep_rst", "rep_int", "swap", "strobe", "rep_code", "line"}
     for base, members in groups.items():
         bits = list(range(next_id, next_id + len(members)))
         next_id += len(members)
@@ -91,10 +91,20 @@ def test_subcircuit_ports_and_pin_order():
     assert header.split()[2:9] == ["clk", "en", "bias_ok", "dec", "trim_ovr", "mode1", "mode0"]
     assert "x7 done clk en hold vdd vss sg13g2_dfrbpq_1" in joined
     assert "x8 hold vdd vss sg13g2_tiehi" in joined
-    assert count == 5 + 4 + 5 + 23 + 2
+    assert count == 5 + 5 + 7 + 23 + 2
     assert ".include" not in text and "sg13_lv_nmos" not in text
     assert all(line.split()[0].startswith("x") for line in joined.splitlines()
                if line and not line.startswith((".", "*")))
+
+
+def test_interface_order():
+    expected = (
+        "clk en bias_ok dec trim_ovr mode1 mode0 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 done "
+        "code4 code3 code2 code1 code0 rep_pd rep_rst rep_int swap strobe "
+        "rep_code6 rep_code5 rep_code4 rep_code3 rep_code2 rep_code1 rep_code0 "
+        + " ".join(f"line{i}" for i in range(22, -1, -1))
+    )
+    assert logic_netlist.PORTS == expected.split()
 
 
 def test_port_bits_are_spelled_out_from_the_lsb():
