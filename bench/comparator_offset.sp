@@ -1,100 +1,85 @@
-ottgmc comparator: decisions at +-1 mV, decision time, offset, replica common-mode error, power-down
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include sg13g2_stdcell.spice
-.include ../spice/comparator.spice
+* ottgmc comparator: pair gm, 1 mV resolve time at 60% duty, threshold of each search routing
+
 .param vdd=1.2
-.param vcm=0.6
+vdd vdd 0 {vdd}
+xbias vdd vbn vbp vpc vcm bias_ok vdd 0 bias
 
 * input program, one entry a strobe
-* Entries 0 to 6 alternate -1 and +1 mV, the last four with +20 mV and then -20 mV on both replica inputs.
-* Entries 7 to 55 step from -6 to +6 mV, 56 to 104 repeat the steps with +20 mV on the replica side, and the
-* rest hold -1 mV with pd high, so dec must keep the 1 of the last step.
-.func dval(k) {k < 7 ? (k - 2*floor(k/2))*2m - 1m : (k < 56 ? -6m + (k - 7)*0.25m : (k < 105 ? -6m + (k - 56)*0.25m : -1m))}
-.func cmval(k) {(k == 3 || k == 4) ? 20m : ((k == 5 || k == 6) ? -20m : ((k >= 56 && k < 105) ? 20m : 0))}
+* Entries 0 and 1 give -1 and +1 mV with swap low. Entries 2 to 50 step x from -12 to +12 mV with swap
+* low, entries 51 to 99 repeat the steps with swap high and the replica reversed. x is always the
+* replica's difference less the reference's, so the logic keeps a bit above zero in either search.
 .func entry() {floor((time - 20n)/100n)}
+.func xval(k) {k < 2 ? 2m*k - 1m : (k < 51 ? -12m + (k - 2)*0.5m : -12m + (k - 51)*0.5m)}
+.func reversed(k) {k >= 51 ? 1 : 0}
 
-* supplies, the strobe driver's own, so vsupply carries the comparator alone
-vsupply vdd 0 {vdd}
-vlogic vddlogic 0 {vdd}
+* strobe, 10 MHz clock at 60% duty, so high for the 40 ns low phase
+vstrobe strobesource 0 pulse(0 {vdd} 60n 0.2n 0.2n 39.8n 100n)
+rstrobe strobesource strobe 100
+vswap swapsource 0 pwl(0 0 5.1195u 0 5.12u {vdd})
+rswap swapsource swap 100
+vpd pd 0 0
 
-* strobe from a kit cell, 10 MHz, high for half a period
-vclock clock 0 pulse(0 {vdd} 50n 50p 50p 50n 100n)
-xdriver strobe clock vddlogic 0 sg13g2_buf_2
-
-* power-down for the last five strobes
-vpd pdsource 0 pwl(0 0 10.52u 0 10.5201u {vdd})
-rpd pdsource pd 100
-
-* replica outputs: held on the array, so a high-impedance source with capacitance
-bvp vpsource 0 v = {vcm + 0.2} + cmval(entry()) + dval(entry())/4
-bvn vnsource 0 v = {vcm - 0.2} + cmval(entry()) - dval(entry())/4
+* replica held on its array, reference taps through 100 ohm
+ecm cm 0 vcm 0 1
+bhi hisource 0 v = v(cm) + 0.2 + xval(entry())/4
+blo losource 0 v = v(cm) - 0.2 - xval(entry())/4
+bvp vpsource 0 v = reversed(entry()) ? v(losource) : v(hisource)
+bvn vnsource 0 v = reversed(entry()) ? v(hisource) : v(losource)
 rvp vpsource vp 2k
 rvn vnsource vn 2k
 cvp vp 0 4p
 cvn vn 0 4p
-
-* reference taps through 100 ohm
-brp rpsource 0 v = {vcm + 0.2} - dval(entry())/4
-brn rnsource 0 v = {vcm - 0.2} + dval(entry())/4
+brp rpsource 0 v = v(cm) + 0.2 - xval(entry())/4
+brn rnsource 0 v = v(cm) - 0.2 + xval(entry())/4
 rrp rpsource rp 100
 rrn rnsource rn 100
 
-xdut strobe pd vp vn rp rn dec vdd 0 comparator
+xdut strobe pd swap vp vn rp rn dec vdd 0 comparator
 cdec dec 0 5f
 
-.options method=gear reltol=1e-4
-.tran 0.1n 11.05u
-
 .control
-set num_threads=1
-save v(strobe) v(dec) v(vdd) vsupply#branch
-run
-
-* decisions, each sampled in the following precharge
-meas tran supply_v find v(vdd) at=10n
-meas tran dec_minus_v find v(dec) at=115n
-meas tran dec_plus_v find v(dec) at=215n
-meas tran dec_plus_cm_v find v(dec) at=415n
-meas tran dec_minus_cm_v find v(dec) at=515n
-meas tran dec_plus_cmneg_v find v(dec) at=615n
-meas tran dec_minus_cmneg_v find v(dec) at=715n
-
-* decision time from strobe to dec, rising and falling
-meas tran tdec_rise_s trig v(strobe) val=0.6 rise=2 targ v(dec) val=0.6 rise=1 td=100n
-meas tran tdec_fall_s trig v(strobe) val=0.6 rise=3 targ v(dec) val=0.6 fall=1 td=200n
-
-* offset, first strobe of each staircase that decides 1, and -999 where the first step already does
-meas tran trip_s when v(dec)=0.6 rise=1 from=720n
-meas tran trip_cm_s when v(dec)=0.6 rise=1 from=5620n
-
-* supply
-meas tran idd_a avg vsupply#branch from=720n to=5520n
-meas tran idd_pd_a avg vsupply#branch from=10.8u to=11u
-meas tran dec_pd_v find v(dec) at=11u
-
-let dec_plus_1mv = dec_plus_v/supply_v
-let dec_minus_1mv = dec_minus_v/supply_v
-let dec_plus_1mv_cm = dec_plus_cm_v/supply_v
-let dec_minus_1mv_cm = dec_minus_cm_v/supply_v
-let dec_plus_1mv_cmneg = dec_plus_cmneg_v/supply_v
-let dec_minus_1mv_cmneg = dec_minus_cmneg_v/supply_v
-let decision_rise_ns = tdec_rise_s*1e9
-let decision_fall_ns = tdec_fall_s*1e9
-let offset_mv = (-6e-3 + (floor(trip_s/100e-9) - 7)*0.25e-3 - 0.125e-3)*1e3
-let offset_cm_mv = (-6e-3 + (floor(trip_cm_s/100e-9) - 56)*0.25e-3 - 0.125e-3)*1e3
-if floor(trip_s/100e-9) le 7
-  let offset_mv = -999
+save v(strobe) v(dec) v(vcm) v(vdd) v(xdut.latchl) v(xdut.latchr) @n.xdut.xinvp.nsg13_lv_nmos[gm] @n.xdut.xinvn.nsg13_lv_nmos[gm]
+op
+strcmp fresh "$curplot" "op1"
+if $fresh ne 0
+  echo Error: operating point failed
+  quit
 end
-if floor(trip_cm_s/100e-9) le 56
-  let offset_cm_mv = -999
+let vcm_mv = v(vcm)*1e3
+let gm_high_us = @n.xdut.xinvp.nsg13_lv_nmos[gm]*1e6
+let gm_low_us = @n.xdut.xinvn.nsg13_lv_nmos[gm]*1e6
+let gm_ratio = gm_high_us/gm_low_us
+print vcm_mv gm_high_us gm_low_us gm_ratio
+
+set before = "$curplot"
+tran 0.1n 10.05u
+strcmp unchanged "$curplot" "$before"
+if $unchanged eq 0
+  echo Error: transient failed
+  quit
 end
-let cm_shift_mv = offset_cm_mv - offset_mv
-let idd_ua = -idd_a*1e6
-let idd_pd_ua = -idd_pd_a*1e6
-let dec_held_pd = dec_pd_v/supply_v
-print dec_plus_1mv dec_minus_1mv dec_plus_1mv_cm dec_minus_1mv_cm dec_plus_1mv_cmneg dec_minus_1mv_cmneg
-print decision_rise_ns decision_fall_ns offset_mv offset_cm_mv cm_shift_mv idd_ua idd_pd_ua dec_held_pd
+
+meas tran supply find v(vdd) at=10n
+let half = supply/2
+
+* thresholds: first entry of each staircase that decides the other way
+meas tran trip_low_s when v(dec)=$&half rise=1 from=280n
+meas tran trip_high_s when v(dec)=$&half fall=1 from=5180n
+let entry_low = floor((trip_low_s - 20n)/100n)
+let entry_high = floor((trip_high_s - 20n)/100n)
+let threshold_low_mv = (-12m + (entry_low - 2)*0.5m - 0.25m)*1e3
+let threshold_high_mv = (-12m + (entry_high - 51)*0.5m - 0.25m)*1e3
+let threshold_mean_mv = (threshold_low_mv + threshold_high_mv)/2
+
+* resolve time two entries past each threshold, 1 to 1.5 mV of overdrive, strobe to a latch node at half supply
+let latch_low = (v(xdut.latchl) + v(xdut.latchr) - abs(v(xdut.latchl) - v(xdut.latchr)))/2
+let strobe_low = 60n + 100n*(entry_low + 2)
+let strobe_high = 60n + 100n*(entry_high + 2)
+meas tran resolve_low_s trig at=$&strobe_low targ latch_low val=$&half fall=1 td=$&strobe_low
+meas tran resolve_high_s trig at=$&strobe_high targ latch_low val=$&half fall=1 td=$&strobe_high
+let resolve_ns = resolve_low_s*1e9
+if resolve_high_s gt resolve_low_s
+  let resolve_ns = resolve_high_s*1e9
+end
+print resolve_ns threshold_low_mv threshold_high_mv threshold_mean_mv
 .endc
-.end

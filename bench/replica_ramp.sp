@@ -1,173 +1,177 @@
-* ottgmc replica ramp against G T V / C at codes 0, 16 and 31, and its large-signal G
+* ottgmc replica ramp at codes 0, 15.75, 16 and 31: ramp over G T V / C and device margins
 
 .param vdd=1.2
 vdd vdd 0 {vdd}
-vhi hi 0 {vdd}
-xbias vdd vbn vcm bias_ok vdd 0 bias
-.nodeset v(vbn)=0.38 v(vcm)=0.68
 
-* reset, integrate for 100 ns between edge midpoints, hold, then one reset period after the ramp
-* Reset is low for the operating point, so that the AC runs see the outputs open.
-vrst rst 0 pwl(0 0 10n 0 11n {vdd} 4.25u {vdd} 4.251u 0 4.5u 0 4.501u {vdd} 4.6u {vdd} 4.601u 0)
-vint int 0 pwl(0 0 4.3u 0 4.301u {vdd} 4.4u {vdd} 4.401u 0)
+xbias vdd vbn vbp vpc vcm bias_ok vdd 0 bias
 
-* replica as in the top level: its CMFB, the 2.5 MHz array, the comparator as load, wiring and reference
-.subckt lane rst int c4 c3 c2 c1 c0 vbn vcm vdd vss drive=0.2
-xrep refp refn rst int vss op on ctr vbr cf bp vbn vcm vdd vss replica
-xcm op on ctr cf bp vbr vdd vss cmfb
-xarray op on c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 vdd vdd vdd vss cap_array
-+ cu=1.0691p cfix=0.34p r=0.005
-xcomp vss vss op on refp refn dec vdd vss comparator
-xcwp op vss cparasitic c=20f
-xcwn on vss cparasitic c=20f
-xcwrp refp vss cparasitic c=50f
-xcwrn refn vss cparasitic c=50f
-erp rp ofp vcm vss 1
-vofp ofp vss {drive}
-ern rn ofn vcm vss 1
-vofn ofn vss {-drive}
-rrp rp refp 100
-rrn rn refn 100
-itp vss op dc 0 ac 0.5
-itn on vss dc 0 ac 0.5
+* clock at 40% duty: reset to 1 us, integrate 1.0 to 1.1 us, decision on the falling edge at 1.14 us,
+* then reset again from 1.2 us
+vrst rst 0 pwl(0 {vdd} 0.9995u {vdd} 1.0u {vdd} 1.0005u 0 1.1995u 0 1.2u 0 1.2005u {vdd})
+vint int 0 pwl(0 0 0.9995u 0 1.0u 0 1.0005u {vdd} 1.0995u {vdd} 1.1u {vdd} 1.1005u 0)
+
+.subckt lane rst int swap c6 c5 c4 c3 c2 c1 c0 vcm vbn vbp vpc vdd vss drive=0.2
+* reference, 0.4 V around vcm through 100 ohm, comparator inputs as load
+erp rpsource vss vcm vss 1
+vrp rpsource2 rpsource {drive}
+rrp rpsource2 refp 100
+ern rnsource vss vcm vss 1
+vrn rnsource rnsource2 {drive}
+rrn rnsource2 refn 100
+xrep refp refn rst int swap vss outp outn c6 c5 c4 c3 c2 c1 c0 vcm vbn vbp vpc vdd vss replica
+xcwp outp vss cparasitic c=60f
+xcwn outn vss cparasitic c=60f
 .ends lane
 
-x0 rst int 0 0 0 0 0 vbn vcm vdd 0 lane
-x16 rst int hi 0 0 0 0 vbn vcm vdd 0 lane
-x31 rst int hi hi hi hi hi vbn vcm vdd 0 lane
+vhi hi 0 {vdd}
+x0 rst int 0 0 0 0 0 0 0 0 vcm vbn vbp vpc vdd 0 lane
+xmid rst int 0 0 hi hi hi hi hi hi vcm vbn vbp vpc vdd 0 lane
+x16 rst int 0 hi 0 0 0 0 0 0 vcm vbn vbp vpc vdd 0 lane
+x31 rst int 0 hi hi hi hi hi 0 0 vcm vbn vbp vpc vdd 0 lane
 
-* code 16 at 0.127 V and 0.025 V between the taps
-xhalf rst int hi 0 0 0 0 vbn vcm vdd 0 lane drive={0.2*0.127/0.2546}
-xsmall rst int hi 0 0 0 0 vbn vcm vdd 0 lane drive={0.2*0.025/0.2546}
+* code 16 with the taps reversed
+x16s rst int hi hi 0 0 0 0 0 0 vcm vbn vbp vpc vdd 0 lane
 
-* the replica node without its array, for its own capacitance
-ecm cm 0 vcm 0 1
-xrown cm cm 0 0 0 own_p own_n own_ctr own_vbr own_cf own_bp vbn vcm vdd 0 replica
-xcmown own_p own_n own_ctr own_cf own_bp own_vbr vdd 0 cmfb
-xcompown 0 0 own_p own_n cm cm own_dec vdd 0 comparator
-xcwownp own_p 0 cparasitic c=20f
-xcwownn own_n 0 cparasitic c=20f
-itownp 0 own_p dc 0 ac 0.5
-itownn own_n 0 dc 0 ac 0.5
+* code 16 at a tenth of the drive, for the replica unit's own small-signal G
+xsmall rst int 0 hi 0 0 0 0 0 0 vcm vbn vbp vpc vdd 0 lane drive=0.02
+
+* array capacitance at each code, outputs driven against held virtual grounds
+ecmc cmc 0 vcm 0 1
+vcp cp cmc dc 0 ac 1
+vcn cn cmc dc 0 ac -1
+vgp0 g0p cmc 0
+vgn0 g0n cmc 0
+xa0 cp cn g0p g0n 0 0 0 0 0 0 0 vdd 0 replica_array
+vgpm gmp cmc 0
+vgnm gmn cmc 0
+xamid cp cn gmp gmn 0 hi hi hi hi hi hi vdd 0 replica_array
+vgp16 g16p cmc 0
+vgn16 g16n cmc 0
+xa16 cp cn g16p g16n hi 0 0 0 0 0 0 vdd 0 replica_array
+vgp31 g31p cmc 0
+vgn31 g31n cmc 0
+xa31 cp cn g31p g31n hi hi hi hi hi 0 0 vdd 0 replica_array
 
 * small-signal G of a filter unit, outputs held at vcm
-vgp gip cm dc 0 ac 0.5
-vgn gin cm dc 0 ac -0.5
-xug gip gin ogp ogn cfg bpg vbn vcm vdd 0 gm
-xcg ogp ogn vcm cfg bpg vbn vdd 0 cmfb
-vhgp ogp cm 0
-vhgn ogn cm 0
+vgp gip cmc dc 0 ac 0.5
+vgn gin cmc dc 0 ac -0.5
+xug gip gin ogp ogn cfg vbp vpc vcm vbn vdd 0 gm
+xcg ogp ogn vcm cfg vbn vdd 0 cmfb
+vhgp ogp cmc 0
+vhgn ogn cmc 0
 
 .control
-op
-let vcm_mv = v(vcm)*1e3
-print vcm_mv
+* saturation margins (Vds - Vdsat) of the input devices and of the OTA's devices in lane 16
+save all @n.x16.xrep.xunit.xm1.nsg13_lv_nmos[vsat] @n.x16.xrep.xunit.xm2.nsg13_lv_nmos[vsat]
++ @n.x16.xrep.xota.xm1.nsg13_lv_nmos[vsat] @n.x16.xrep.xota.xm2.nsg13_lv_nmos[vsat]
++ @n.x16.xrep.xota.xm3.nsg13_lv_nmos[vsat] @n.x16.xrep.xota.xm4.nsg13_lv_pmos[vsat]
++ @n.x16.xrep.xota.xm5.nsg13_lv_pmos[vsat] @n.x16.xrep.xota.xm6.nsg13_lv_pmos[vsat]
++ @n.x16.xrep.xota.xm7.nsg13_lv_pmos[vsat] @n.x16.xrep.xota.xm8.nsg13_lv_nmos[vsat]
++ @n.x16.xrep.xota.xm9.nsg13_lv_nmos[vsat]
++ @n.x16.xrep.xunit.xm9.nsg13_lv_nmos[vsat] @n.x16.xrep.xunit.xm10.nsg13_lv_nmos[vsat]
++ @n.x16.xrep.xunit.xm3.nsg13_lv_nmos[vsat] @n.x16.xrep.xunit.xm4.nsg13_lv_nmos[vsat]
 
-* With 0.5 A into one output and out of the other, the differential voltage is one side's impedance.
-ac lin 1 10meg 10meg
-let w = 2*pi*10meg
-let c_own = imag(1/(v(own_p) - v(own_n)))/w
-let c_0 = imag(1/(v(x0.op) - v(x0.on)))/w
-let c_16 = imag(1/(v(x16.op) - v(x16.on)))/w
-let c_31 = imag(1/(v(x31.op) - v(x31.on)))/w
-let c_own_pf = c_own*1e12
-let c0_pf = c_0*1e12
-let c16_pf = c_16*1e12
-let c31_pf = c_31*1e12
-let c16_formula_pf = (8*1.0691p*(0.7 + 0.6*16/31) - 0.34p + c_own)*1e12
-print c_own_pf c0_pf c16_pf c31_pf c16_formula_pf
+op
+strcmp fresh "$curplot" "op1"
+if $fresh ne 0
+  echo Error: operating point failed
+  quit
+end
+let vcm_mv = v(vcm)*1e3
+let vnc_shift_mv = (v(x16.xrep.vnc) - v(vcm))*1e3
+print vcm_mv vnc_shift_mv
+
+* array capacitance and a filter unit's G
+set before = "$curplot"
+ac lin 1 1meg 1meg
+strcmp unchanged "$curplot" "$before"
+if $unchanged eq 0
+  echo Error: AC analysis failed
+  quit
+end
+let w = 2*pi*1meg
+let c_0 = imag(i(vgp0))/w
+let c_mid = imag(i(vgpm))/w
+let c_16 = imag(i(vgp16))/w
+let c_31 = imag(i(vgp31))/w
+let g = real(i(vhgp) - i(vhgn))
 set keep_c0 = "$&c_0"
+set keep_cmid = "$&c_mid"
 set keep_c16 = "$&c_16"
 set keep_c31 = "$&c_31"
-
-ac lin 1 1k 1k
-let g = real(i(vhgp) - i(vhgn))
-let g_unit_us = g*1e6
-print g_unit_us
 set keep_g = "$&g"
+let c0_pf = c_0*1e12
+let cmid_pf = c_mid*1e12
+let c16_pf = c_16*1e12
+let c31_pf = c_31*1e12
+let g_us = g*1e6
+print c0_pf cmid_pf c16_pf c31_pf g_us
 
-tran 0.5n 4.7u
-let d0 = v(x0.op) - v(x0.on)
-let d16 = v(x16.op) - v(x16.on)
-let d31 = v(x31.op) - v(x31.on)
-let dhalf = v(xhalf.op) - v(xhalf.on)
-let dsmall = v(xsmall.op) - v(xsmall.on)
-let in0 = v(x0.xrep.inp) - v(x0.xrep.inn)
-let in16 = v(x16.xrep.inp) - v(x16.xrep.inn)
-let in31 = v(x31.xrep.inp) - v(x31.xrep.inn)
-let inhalf = v(xhalf.xrep.inp) - v(xhalf.xrep.inn)
-let insmall = v(xsmall.xrep.inp) - v(xsmall.xrep.inn)
-meas tran ramp_0 find d0 at=4.402u
-meas tran ramp_16 find d16 at=4.402u
-meas tran ramp_31 find d31 at=4.402u
-meas tran ramp_half find dhalf at=4.402u
-meas tran ramp_small find dsmall at=4.402u
-meas tran vin_0 find in0 at=4.35u
-meas tran vin_16 find in16 at=4.35u
-meas tran vin_31 find in31 at=4.35u
-meas tran vin_half find inhalf at=4.35u
-meas tran vin_small find insmall at=4.35u
+set before = "$curplot"
+tran 0.1n 1.35u
+strcmp unchanged "$curplot" "$before"
+if $unchanged eq 0
+  echo Error: transient failed
+  quit
+end
+let d0 = v(x0.outp) - v(x0.outn)
+let dmid = v(xmid.outp) - v(xmid.outn)
+let d16 = v(x16.outp) - v(x16.outn)
+let d31 = v(x31.outp) - v(x31.outn)
+let in16 = v(x16.xrep.ui) - v(x16.xrep.uj)
+meas tran vin_16 avg in16 from=1.01u to=1.09u
+let insmall = v(xsmall.xrep.ui) - v(xsmall.xrep.uj)
+meas tran vin_small avg insmall from=1.01u to=1.09u
+let dsmall = v(xsmall.outp) - v(xsmall.outn)
+meas tran held_small find dsmall at=1.14u
+meas tran held_0 find d0 at=1.14u
+meas tran held_mid find dmid at=1.14u
+meas tran held_16 find d16 at=1.14u
+meas tran held_31 find d31 at=1.14u
+let d16s = v(x16s.outp) - v(x16s.outn)
+meas tran held_16s find d16s at=1.14u
+meas tran end_16 find d16 at=1.1u
+meas tran left_16 find d16 at=1.3u
+meas tran early_16 find d16 at=1.13u
+let cm16 = (v(x16.outp) + v(x16.outn))/2 - v(x16.xrep.ctr)
+meas tran cm_16 find cm16 at=1.14u
+let ota_cm_mv = cm_16*1e3
+let last10ns_uv = (held_16 - early_16)*1e6
 
-* ramp against G T V / C
-let ramp0_mv = ramp_0*1e3
-let ramp16_mv = ramp_16*1e3
-let ramp31_mv = ramp_31*1e3
-let ideal0_mv = $keep_g*100n*vin_0/$keep_c0*1e3
-let ideal16_mv = $keep_g*100n*vin_16/$keep_c16*1e3
-let ideal31_mv = $keep_g*100n*vin_31/$keep_c31*1e3
-let ratio0 = ramp0_mv/ideal0_mv
-let ratio16 = ramp16_mv/ideal16_mv
-let ratio31 = ramp31_mv/ideal31_mv
-print ramp0_mv ideal0_mv ratio0 ramp16_mv ideal16_mv ratio16 ramp31_mv ideal31_mv ratio31
-
-* large-signal G at code 16 from the three drive levels
-let g_full_us = ramp_16*$keep_c16/(100n*vin_16)*1e6
-let g_half_us = ramp_half*$keep_c16/(100n*vin_half)*1e6
-let g_small_us = ramp_small*$keep_c16/(100n*vin_small)*1e6
-let ratio_half = g_half_us/($keep_g*1e6)
-let ratio_small = g_small_us/($keep_g*1e6)
-let vin16_mv = vin_16*1e3
-print vin16_mv g_full_us g_half_us g_small_us ratio_half ratio_small
-
-* headroom at the decision: source of the rising side, cascode of the falling side
-let vsd0 = v(vdd) - v(x0.op)
-let vsd16 = v(vdd) - v(x16.op)
-let vsd31 = v(vdd) - v(x31.op)
-let vcas0 = v(x0.on) - v(x0.xrep.dn)
-let vcas16 = v(x16.on) - v(x16.xrep.dn)
-let vcas31 = v(x31.on) - v(x31.xrep.dn)
-meas tran vsd_0 find vsd0 at=4.45u
-meas tran vsd_16 find vsd16 at=4.45u
-meas tran vsd_31 find vsd31 at=4.45u
-meas tran vcas_0 find vcas0 at=4.45u
-meas tran vcas_16 find vcas16 at=4.45u
-meas tran vcas_31 find vcas31 at=4.45u
-let vsd0_mv = vsd_0*1e3
-let vsd16_mv = vsd_16*1e3
-let vsd31_mv = vsd_31*1e3
-let vcas0_mv = vcas_0*1e3
-let vcas16_mv = vcas_16*1e3
-let vcas31_mv = vcas_31*1e3
-print vsd0_mv vcas0_mv vsd16_mv vcas16_mv vsd31_mv vcas31_mv
-
-* sink on the low input side, balanced and while integrating
-meas tran sink_rest find v(x16.xrep.sn) at=4.2u
-meas tran sink_low find v(x16.xrep.sn) at=4.35u
-let sink_low_mv = sink_low*1e3
-let sink_drop_mv = (sink_rest - sink_low)*1e3
-print sink_low_mv sink_drop_mv
-
-* droop from the end of integration to the decision
-meas tran held_16 find d16 at=4.45u
-let droop16_pct = 100*(ramp_16 - held_16)/ramp_16
-print droop16_pct
-
-* left after one reset period that follows the ramp
-meas tran left_0 find d0 at=4.6u
-meas tran left_16 find d16 at=4.6u
-meas tran left_31 find d31 at=4.6u
-let reset0_uv = left_0*1e6
+* ramp at the decision over G T V / C
+let ratio_0 = held_0*$keep_c0/($keep_g*100n*vin_16)
+let ratio_mid = held_mid*$keep_cmid/($keep_g*100n*vin_16)
+let ratio_16 = held_16*$keep_c16/($keep_g*100n*vin_16)
+let ratio_31 = held_31*$keep_c31/($keep_g*100n*vin_16)
+let ratio_small = held_small*$keep_c16/($keep_g*100n*vin_small)
+let large_over_small = ratio_16/ratio_small
+let ramp16_mv = held_16*1e3
+let swap_sum_mv = (held_16 + held_16s)*1e3
+let settle16_mv = (held_16 - end_16)*1e3
 let reset16_uv = left_16*1e6
-let reset31_uv = left_31*1e6
-print reset0_uv reset16_uv reset31_uv
+let vin_mv = vin_16*1e3
+print ratio_0 ratio_mid ratio_16 ratio_31 ratio_small large_over_small ramp16_mv swap_sum_mv settle16_mv last10ns_uv reset16_uv vin_mv ota_cm_mv
+
+* margins: input devices over the ramp, OTA devices at the decision
+meas tran in_rise_margin min @n.x16.xrep.xunit.xm1.nsg13_lv_nmos[vsat] from=1.005u to=1.099u
+meas tran in_fall_margin min @n.x16.xrep.xunit.xm2.nsg13_lv_nmos[vsat] from=1.005u to=1.099u
+meas tran cas_rise_margin min @n.x16.xrep.xunit.xm9.nsg13_lv_nmos[vsat] from=1.005u to=1.099u
+meas tran cas_fall_margin min @n.x16.xrep.xunit.xm10.nsg13_lv_nmos[vsat] from=1.005u to=1.099u
+meas tran sink_rise_margin min @n.x16.xrep.xunit.xm3.nsg13_lv_nmos[vsat] from=1.005u to=1.099u
+meas tran sink_fall_margin min @n.x16.xrep.xunit.xm4.nsg13_lv_nmos[vsat] from=1.005u to=1.099u
+meas tran ota_in_p find @n.x16.xrep.xota.xm1.nsg13_lv_nmos[vsat] at=1.14u
+meas tran ota_in_n find @n.x16.xrep.xota.xm2.nsg13_lv_nmos[vsat] at=1.14u
+meas tran ota_tail find @n.x16.xrep.xota.xm3.nsg13_lv_nmos[vsat] at=1.14u
+meas tran ota_load_p find @n.x16.xrep.xota.xm4.nsg13_lv_pmos[vsat] at=1.14u
+meas tran ota_load_n find @n.x16.xrep.xota.xm5.nsg13_lv_pmos[vsat] at=1.14u
+meas tran ota_src_p find @n.x16.xrep.xota.xm6.nsg13_lv_pmos[vsat] at=1.14u
+meas tran ota_src_n find @n.x16.xrep.xota.xm7.nsg13_lv_pmos[vsat] at=1.14u
+meas tran ota_sink_p find @n.x16.xrep.xota.xm8.nsg13_lv_nmos[vsat] at=1.14u
+meas tran ota_sink_n find @n.x16.xrep.xota.xm9.nsg13_lv_nmos[vsat] at=1.14u
+let in_margin_mv = min(in_rise_margin, in_fall_margin)*1e3
+let cascode_margin_mv = min(cas_rise_margin, cas_fall_margin)*1e3
+let sink_margin_mv = min(sink_rise_margin, sink_fall_margin)*1e3
+let ota_out_margin_mv = min(min(ota_src_p, ota_src_n), min(ota_sink_p, ota_sink_n))*1e3
+let ota_first_margin_mv = min(min(min(ota_in_p, ota_in_n), min(ota_load_p, ota_load_n)), ota_tail)*1e3
+print in_margin_mv cascode_margin_mv sink_margin_mv ota_out_margin_mv ota_first_margin_mv
 .endc

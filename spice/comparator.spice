@@ -1,5 +1,5 @@
-* ottgmc comparator: StrongARM with grouped and crossed input pairs, set-reset latch on dec
-.subckt comparator strobe pd vp vn rp rn dec vdd vss
+* StrongARM comparator with two input pairs, swap routing and a set-reset latch on dec
+.subckt comparator strobe pd swap vp vn rp rn dec vdd vss
 
 * clock, evaluation while strobe is high and pd is low
 xpdinvp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -38,11 +38,33 @@ xtailb7 sourceb tailbias footb vss sg13_lv_nmos w=3u l=1u ad=1.02p as=1.02p pd=6
 xtailb8 sourceb tailbias footb vss sg13_lv_nmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xfootb footb pdb vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* input pairs, (vp, rp) on tail A and (vn, rn) on tail B with crossed drains
-xinvp integl vp sourcea vss sg13_lv_nmos w=24u l=2u ad=8.16p as=8.16p pd=48.68u ps=48.68u $ 48 um2 for offset, long for low Vth
-xinrp integr rp sourcea vss sg13_lv_nmos w=24u l=2u ad=8.16p as=8.16p pd=48.68u ps=48.68u
-xinvn integr vn sourceb vss sg13_lv_nmos w=24u l=2u ad=8.16p as=8.16p pd=48.68u ps=48.68u
-xinrn integl rn sourceb vss sg13_lv_nmos w=24u l=2u ad=8.16p as=8.16p pd=48.68u ps=48.68u
+* input routing
+* Swap high gives the high pair (rp, vn) and the low pair (rn, vp). Each pair then keeps its common mode
+* while its offset changes sign against the reversed replica, so the mean of the two searches cancels it.
+xswapn swapb swap vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.11p as=0.11p pd=1u ps=1u
+xswapp swapb swap vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.22p as=0.22p pd=1.5u ps=1.5u
+xsal1n vp swapb gal vss sg13_lv_nmos w=2u l=0.13u ad=0.44p as=0.44p pd=2.5u ps=2.5u
+xsal1p vp swap gal vdd sg13_lv_pmos w=4u l=0.13u ad=0.88p as=0.88p pd=4.5u ps=4.5u
+xsal2n rp swap gal vss sg13_lv_nmos w=2u l=0.13u ad=0.44p as=0.44p pd=2.5u ps=2.5u
+xsal2p rp swapb gal vdd sg13_lv_pmos w=4u l=0.13u ad=0.88p as=0.88p pd=4.5u ps=4.5u
+xsar1n rp swapb gar vss sg13_lv_nmos w=2u l=0.13u ad=0.44p as=0.44p pd=2.5u ps=2.5u
+xsar1p rp swap gar vdd sg13_lv_pmos w=4u l=0.13u ad=0.88p as=0.88p pd=4.5u ps=4.5u
+xsar2n vn swap gar vss sg13_lv_nmos w=2u l=0.13u ad=0.44p as=0.44p pd=2.5u ps=2.5u
+xsar2p vn swapb gar vdd sg13_lv_pmos w=4u l=0.13u ad=0.88p as=0.88p pd=4.5u ps=4.5u
+xsbr1n vn swapb gbr vss sg13_lv_nmos w=2u l=0.13u ad=0.44p as=0.44p pd=2.5u ps=2.5u
+xsbr1p vn swap gbr vdd sg13_lv_pmos w=4u l=0.13u ad=0.88p as=0.88p pd=4.5u ps=4.5u
+xsbr2n rn swap gbr vss sg13_lv_nmos w=2u l=0.13u ad=0.44p as=0.44p pd=2.5u ps=2.5u
+xsbr2p rn swapb gbr vdd sg13_lv_pmos w=4u l=0.13u ad=0.88p as=0.88p pd=4.5u ps=4.5u
+xsbl1n rn swapb gbl vss sg13_lv_nmos w=2u l=0.13u ad=0.44p as=0.44p pd=2.5u ps=2.5u
+xsbl1p rn swap gbl vdd sg13_lv_pmos w=4u l=0.13u ad=0.88p as=0.88p pd=4.5u ps=4.5u
+xsbl2n vp swap gbl vss sg13_lv_nmos w=2u l=0.13u ad=0.44p as=0.44p pd=2.5u ps=2.5u
+xsbl2p vp swapb gbl vdd sg13_lv_pmos w=4u l=0.13u ad=0.88p as=0.88p pd=4.5u ps=4.5u
+
+* input pairs, high pair on tail A and low pair on tail B, drains crossed
+xinvp integl gal sourcea vss sg13_lv_nmos w=24u l=2u ad=8.16p as=8.16p pd=48.68u ps=48.68u $ 48 um2 for offset, long for low Vth
+xinrp integr gar sourcea vss sg13_lv_nmos w=24u l=2u ad=8.16p as=8.16p pd=48.68u ps=48.68u
+xinvn integr gbr sourceb vss sg13_lv_nmos w=24u l=2u ad=8.16p as=8.16p pd=48.68u ps=48.68u
+xinrn integl gbl sourceb vss sg13_lv_nmos w=24u l=2u ad=8.16p as=8.16p pd=48.68u ps=48.68u
 
 * latch
 xlatnl latchl latchr integl vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 2 um2 a device, matching behind the pairs' gain
@@ -96,6 +118,11 @@ xcw_vp vp vss cparasitic c=3f
 xcw_vn vn vss cparasitic c=3f
 xcw_rp rp vss cparasitic c=3f
 xcw_rn rn vss cparasitic c=3f
+xcw_gal gal vss cparasitic c=2f
+xcw_gar gar vss cparasitic c=2f
+xcw_gbl gbl vss cparasitic c=2f
+xcw_gbr gbr vss cparasitic c=2f
+xcw_swapb swapb vss cparasitic c=2f
 xcw_integl integl vss cparasitic c=3f
 xcw_integr integr vss cparasitic c=3f
 xcw_latchl latchl vss cparasitic c=3f

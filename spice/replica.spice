@@ -1,82 +1,116 @@
-* Calibration replica: one transconductor, reference divider, input and reset switches
-.subckt replica refp refn rst int pd outp outn ctr vbr vcmfb vbp vbn vcm vdd vss
+* Calibration replica: Miller integrator on one gm unit, reference divider and tap selection
+.subckt replica refp refn rst int swap pd outp outn c6 c5 c4 c3 c2 c1 c0 vcm vbn vbp vpc vdd vss
 
-* core, the unit transconductor's devices
-xm1 dn inp sp vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
-xm2 dp inn sn vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
-xm3 outn vcm dn vss sg13_lv_nmos w=160u l=0.5u ng=16 ad=30.4p as=33.4p pd=166u ps=191u
-xm4 outp vcm dp vss sg13_lv_nmos w=160u l=0.5u ng=16 ad=30.4p as=33.4p pd=166u ps=191u
-xr1 sp sn vss rppd w=1u l=26u b=0
-xc1 sp sn cap_cmim w=5.6u l=5.6u
-xm5 sp vbr vss vss sg13_lv_nmos w=12u l=1u ng=4 ad=2.28p as=3.18p pd=13.5u ps=20.1u
-xm6 sn vbr vss vss sg13_lv_nmos w=12u l=1u ng=4 ad=2.28p as=3.18p pd=13.5u ps=20.1u
-xm7 outp vbp vdd vdd sg13_lv_pmos w=84u l=8u ng=6 ad=15.96p as=20.16p pd=85.8u ps=113.4u
-xm8 outn vbp vdd vdd sg13_lv_pmos w=84u l=8u ng=6 ad=15.96p as=20.16p pd=85.8u ps=113.4u
-xm9 outp vcmfb vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm10 outn vcmfb vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* control
+xm1 pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.11p as=0.11p pd=1u ps=1u
+xm2 pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.22p as=0.22p pd=1.5u ps=1.5u
+xm3 int_b int vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.11p as=0.11p pd=1u ps=1u
+xm4 int_b int vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.22p as=0.22p pd=1.5u ps=1.5u
+xm5 swap_b swap vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.11p as=0.11p pd=1u ps=1u
+xm6 swap_b swap vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.22p as=0.22p pd=1.5u ps=1.5u
+xm7 rst_b rst vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.11p as=0.11p pd=1u ps=1u
+xm8 rst_b rst vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.22p as=0.22p pd=1.5u ps=1.5u
 
-* switched bias, off in power-down
-* The outputs are pulled to vss while powered down, so that no node floats and power-up starts from
-* a known state.
-xm11 vbn pd_b vbr vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm12 vbr pd vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm29 outp pd vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm30 outn pd vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* tap selects, normal = int and not swap, reversed = int and swap
+xm9 normal int_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.11p as=0.11p pd=1u ps=1u
+xm10 normal swap vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.11p as=0.11p pd=1u ps=1u
+xm11 normal_m int_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.44p as=0.44p pd=2.5u ps=2.5u
+xm12 normal swap normal_m vdd sg13_lv_pmos w=2u l=0.13u ad=0.44p as=0.44p pd=2.5u ps=2.5u
+xm13 reversed int_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.11p as=0.11p pd=1u ps=1u
+xm14 reversed swap_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.11p as=0.11p pd=1u ps=1u
+xm15 reversed_m int_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.44p as=0.44p pd=2.5u ps=2.5u
+xm16 reversed swap_b reversed_m vdd sg13_lv_pmos w=2u l=0.13u ad=0.44p as=0.44p pd=2.5u ps=2.5u
+xm17 normal_b normal vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.11p as=0.11p pd=1u ps=1u
+xm18 normal_b normal vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.22p as=0.22p pd=1.5u ps=1.5u
+xm19 reversed_b reversed vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.11p as=0.11p pd=1u ps=1u
+xm20 reversed_b reversed vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.22p as=0.22p pd=1.5u ps=1.5u
 
-* 2:7:2 divider of 10 kohm segments, 7/11 of the reference between the taps
-xr2 refp r1 vss rppd w=1u l=27.5u b=0
-xr3 r1 r2 vss rppd w=1u l=27.5u b=0
-xr4 r2 r3 vss rppd w=1u l=27.5u b=0
-xr5 r3 tapp vss rppd w=1u l=27.5u b=0
-xr6 tapp r5 vss rppd w=1u l=27.5u b=0
-xr7 r5 r6 vss rppd w=1u l=27.5u b=0
-xr8 r6 r7 vss rppd w=1u l=27.5u b=0
-xr9 r7 r8 vss rppd w=1u l=27.5u b=0
-xr10 r8 r9 vss rppd w=1u l=27.5u b=0
-xr11 r9 r10 vss rppd w=1u l=27.5u b=0
-xr12 r10 ctr vss rppd w=1u l=27.5u b=0
-xr13 ctr r12 vss rppd w=1u l=27.5u b=0
-xr14 r12 r13 vss rppd w=1u l=27.5u b=0
-xr15 r13 r14 vss rppd w=1u l=27.5u b=0
-xr16 r14 r15 vss rppd w=1u l=27.5u b=0
-xr17 r15 r16 vss rppd w=1u l=27.5u b=0
-xr18 r16 r17 vss rppd w=1u l=27.5u b=0
-xr19 r17 tapn vss rppd w=1u l=27.5u b=0
-xr20 tapn r19 vss rppd w=1u l=27.5u b=0
-xr21 r19 r20 vss rppd w=1u l=27.5u b=0
-xr22 r20 r21 vss rppd w=1u l=27.5u b=0
-xr23 r21 refn vss rppd w=1u l=27.5u b=0
+* 2:7:2 divider, two 1.07 kohm segments a part, centre tap between the middle pair
+xr1 refp d1 vss rppd w=1u l=3.85u b=0
+xr2 d1 d2 vss rppd w=1u l=3.85u b=0
+xr3 d2 d3 vss rppd w=1u l=3.85u b=0
+xr4 d3 tapp vss rppd w=1u l=3.85u b=0
+xr5 tapp d5 vss rppd w=1u l=3.85u b=0
+xr6 d5 d6 vss rppd w=1u l=3.85u b=0
+xr7 d6 d7 vss rppd w=1u l=3.85u b=0
+xr8 d7 d8 vss rppd w=1u l=3.85u b=0
+xr9 d8 d9 vss rppd w=1u l=3.85u b=0
+xr10 d9 d10 vss rppd w=1u l=3.85u b=0
+xr11 d10 ctr vss rppd w=1u l=3.85u b=0
+xr12 ctr d12 vss rppd w=1u l=3.85u b=0
+xr13 d12 d13 vss rppd w=1u l=3.85u b=0
+xr14 d13 d14 vss rppd w=1u l=3.85u b=0
+xr15 d14 d15 vss rppd w=1u l=3.85u b=0
+xr16 d15 d16 vss rppd w=1u l=3.85u b=0
+xr17 d16 d17 vss rppd w=1u l=3.85u b=0
+xr18 d17 tapn vss rppd w=1u l=3.85u b=0
+xr19 tapn d19 vss rppd w=1u l=3.85u b=0
+xr20 d19 d20 vss rppd w=1u l=3.85u b=0
+xr21 d20 d21 vss rppd w=1u l=3.85u b=0
+xr22 d21 refn vss rppd w=1u l=3.85u b=0
 
-* input selection: the taps while integrating, the centre tap otherwise
-xm13 tapp int inp vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm14 tapp int_b inp vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xm15 ctr int_b inp vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm16 ctr int inp vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xm17 tapn int inn vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm18 tapn int_b inn vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xm19 ctr int_b inn vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm20 ctr int inn vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* tap selection, transmission gates at vcm
+xm21 tapp normal ui vss sg13_lv_nmos w=2u l=0.13u ad=0.44p as=0.44p pd=2.5u ps=2.5u
+xm22 tapp normal_b ui vdd sg13_lv_pmos w=4u l=0.13u ad=0.88p as=0.88p pd=4.5u ps=4.5u
+xm23 tapn reversed ui vss sg13_lv_nmos w=2u l=0.13u ad=0.44p as=0.44p pd=2.5u ps=2.5u
+xm24 tapn reversed_b ui vdd sg13_lv_pmos w=4u l=0.13u ad=0.88p as=0.88p pd=4.5u ps=4.5u
+xm25 ctr int_b ui vss sg13_lv_nmos w=2u l=0.13u ad=0.44p as=0.44p pd=2.5u ps=2.5u
+xm26 ctr int ui vdd sg13_lv_pmos w=4u l=0.13u ad=0.88p as=0.88p pd=4.5u ps=4.5u
+xm27 tapn normal uj vss sg13_lv_nmos w=2u l=0.13u ad=0.44p as=0.44p pd=2.5u ps=2.5u
+xm28 tapn normal_b uj vdd sg13_lv_pmos w=4u l=0.13u ad=0.88p as=0.88p pd=4.5u ps=4.5u
+xm29 tapp reversed uj vss sg13_lv_nmos w=2u l=0.13u ad=0.44p as=0.44p pd=2.5u ps=2.5u
+xm30 tapp reversed_b uj vdd sg13_lv_pmos w=4u l=0.13u ad=0.88p as=0.88p pd=4.5u ps=4.5u
+xm31 ctr int_b uj vss sg13_lv_nmos w=2u l=0.13u ad=0.44p as=0.44p pd=2.5u ps=2.5u
+xm32 ctr int uj vdd sg13_lv_pmos w=4u l=0.13u ad=0.88p as=0.88p pd=4.5u ps=4.5u
 
-* output reset, 9.7 pF to within 1 mV inside one clock period
-xm21 outp rst outn vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
-xm22 outp rst_b outn vdd sg13_lv_pmos w=30u l=0.13u ng=6 ad=5.7p as=7.2p pd=32.3u ps=42.9u
+* local bias lines, cut and parked in power-down
+* The shared lines pass through gates rather than being pulled, because every filter unit sits on them.
+xm33 vbn pdb lbn vss sg13_lv_nmos w=1u l=0.13u ad=0.22p as=0.22p pd=1.5u ps=1.5u
+xm34 lbn pd vss vss sg13_lv_nmos w=1u l=0.13u ad=0.22p as=0.22p pd=1.5u ps=1.5u
+xm35 vbp pd lbp vdd sg13_lv_pmos w=2u l=0.13u ad=0.44p as=0.44p pd=2.5u ps=2.5u
+xm36 lbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.22p as=0.22p pd=1.5u ps=1.5u
+xm37 vpc pd lpc vdd sg13_lv_pmos w=2u l=0.13u ad=0.44p as=0.44p pd=2.5u ps=2.5u
+xm38 lpc pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.22p as=0.22p pd=1.5u ps=1.5u
 
-* control inverters
-xm23 int_b int vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm24 int_b int vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm25 rst_b rst vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm26 rst_b rst vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm27 pd_b pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm28 pd_b pd vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* cascode line 0.16 to 0.27 V above vcm
+* The rising input device loses about 125 mV of Vds over the ramp, so the line sits well above vcm, even
+* if that puts the cascodes in triode. The OTA holds the unit's outputs still, so a triode cascode costs
+* nothing here. A follower on vcm and a matched diode on a resistor carry the same 7.5 uA, so their Vgs
+* cancel and vnc sits I R plus the diode's extra body effect above vcm.
+xm39 vdd vcm shift vss sg13_lv_nmos w=4u l=1u ad=0.88p as=0.88p pd=4.5u ps=4.5u
+xm40 shift lbn vss vss sg13_lv_nmos w=36u l=0.5u ng=3 ad=7.92p as=7.92p pd=37.5u ps=37.5u $ 15 uA
+xr23 shift level vss rppd w=1u l=130u b=0 $ 34 kohm
+xm41 vnc vnc level vss sg13_lv_nmos w=4u l=1u ad=0.88p as=0.88p pd=4.5u ps=4.5u
+xm42 vnc lbp vdd vdd sg13_lv_pmos w=42u l=1u ng=3 ad=9.24p as=9.24p pd=43.5u ps=43.5u $ 7.5 uA
+xm43 vnc pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.11p as=0.11p pd=1u ps=1u
+
+* unit transconductor and its own common-mode feedback
+xunit ui uj up un fb lbp lpc vnc lbn vdd vss gm
+xcmfb up un vcm fb lbn vdd vss cmfb
+
+* OTA, each output's feedback on the unit output that pulls when its tap is high
+xota up un outp outn ctr lbn pd pdb vdd vss ota
+xarray outp outn un up c6 c5 c4 c3 c2 c1 c0 vdd vss replica_array
+
+* reset across each side's feedback
+xm44 outp rst un vss sg13_lv_nmos w=4u l=0.13u ad=0.88p as=0.88p pd=4.5u ps=4.5u
+xm45 outp rst_b un vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.76p as=1.76p pd=9u ps=9u
+xm46 outn rst up vss sg13_lv_nmos w=4u l=0.13u ad=0.88p as=0.88p pd=4.5u ps=4.5u
+xm47 outn rst_b up vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.76p as=1.76p pd=9u ps=9u
+
+* unit outputs parked in power-down
+xm48 up pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.11p as=0.11p pd=1u ps=1u
+xm49 un pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.11p as=0.11p pd=1u ps=1u
 
 * wiring, estimate
-xcw1 sp vss cparasitic c=5f
-xcw2 sn vss cparasitic c=5f
-xcw3 dp vss cparasitic c=3f
-xcw4 dn vss cparasitic c=3f
-xcw5 inp vss cparasitic c=5f
-xcw6 inn vss cparasitic c=5f
-xcw7 outp vss cparasitic c=20f
-xcw8 outn vss cparasitic c=20f
-xcw9 vbr vss cparasitic c=5f
+xcw1 ui vss cparasitic c=5f
+xcw2 uj vss cparasitic c=5f
+xcw3 up vss cparasitic c=20f
+xcw4 un vss cparasitic c=20f
+xcw5 vnc vss cparasitic c=5f
+xcw6 lbn vss cparasitic c=10f
+xcw7 lbp vss cparasitic c=10f
+xcw8 lpc vss cparasitic c=10f
+xcw9 fb vss cparasitic c=10f
+xcw10 ctr vss cparasitic c=5f
 .ends replica
