@@ -2,42 +2,10 @@
 .include ../spice/filter.spice
 .include ../spice/ottgmc.spice
 .include ../build/logic/ottgmc_cal.spice
+.include ../build/logic/ottgmc_cal_state.spice
+.include pins.inc
 
 .param vdd=1.2
-vdd vdd 0 {vdd}
-
-* enable at 200 ns, 10 MHz clock, both with 1 ns edges through 50 ohm
-* done is taken after enable, since the logic outputs settle from rest in the first nanoseconds.
-ven enr 0 pulse(0 {vdd} 200n 1n 1n 1 2)
-ren enr en 50
-vclk clkr 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
-rclk clkr clk 50
-
-* mode and trim pins, through 1 kohm
-vmode1 m1r 0 0
-vmode0 m0r 0 0
-vovr ovrr 0 0
-vtrim4 t4r 0 0
-vtrim3 t3r 0 0
-vtrim2 t2r 0 0
-vtrim1 t1r 0 0
-vtrim0 t0r 0 0
-rmode1 m1r mode1 1k
-rmode0 m0r mode0 1k
-rovr ovrr trim_ovr 1k
-rtrim4 t4r trim_in4 1k
-rtrim3 t3r trim_in3 1k
-rtrim2 t2r trim_in2 1k
-rtrim1 t1r trim_in1 1k
-rtrim0 t0r trim_in0 1k
-
-* 0.4 V reference around the IP's own vcm, 100 ohm a side
-erefp refpr ofp vcm 0 1
-vofp ofp 0 0.2
-erefn refnr ofn vcm 0 1
-vofn ofn 0 -0.2
-rrefp refpr refp 100
-rrefn refnr refn 100
 
 * input at vcm, 250 ohm a side, AC drive for the response
 esigp sigp osp vcm 0 1
@@ -47,55 +15,68 @@ vsign osn 0 dc 0 ac -0.5
 rsigp sigp inp 250
 rsign sign inn 250
 
-* next stage
-coutp outp 0 0.2p
-coutn outn 0 0.2p
-
-xdut inp inn outp outn vcm refp refn clk en mode1 mode0 trim_ovr trim_in4 trim_in3 trim_in2 trim_in1 trim_in0
-+ done code4 code3 code2 code1 code0 vdd 0 ottgmc
+* The AC operating points go straight to source stepping, because both gmin methods always failed here.
+* At the cold corners neither source stepping nor the transient fallback converged in 30 minutes until
+* every node got 100 Mohm to ground. That is under 1% of a unit's output conductance and far below
+* anything else on the signal nodes.
+.option gminsteps=0 rshunt=1e8
 
 .control
 save done code4 code3 code2 code1 code0 vdd
-* The run starts from rest instead of an operating point: with everything powered down, the operating
-* point failed or took tens of minutes at the cold corners.
-tran 1n 7.5u uic
+.include ../build/logic/ottgmc_cal_save.control
+
+* The run starts from rest, since en low resets the logic anyway and the operating point of the
+* powered-down IP failed at the cold corners. It ends with the clock low, as in the operating points below.
+tran 1n 9.68u 0 5n uic
+let reached = time[length(time) - 1]
+if reached lt 9.679u
+  echo Error: the calibration transient stopped at $&reached s
+  quit
+end
+
 meas tran done_at when v(done)=0.6 rise=1 td=210n
 let done_us = (done_at - 200n)*1e6
-meas tran c4 find v(code4) at=7.4u
-meas tran c3 find v(code3) at=7.4u
-meas tran c2 find v(code2) at=7.4u
-meas tran c1 find v(code1) at=7.4u
-meas tran c0 find v(code0) at=7.4u
-let code = 16*(c4 gt 0.6) + 8*(c3 gt 0.6) + 4*(c2 gt 0.6) + 2*(c1 gt 0.6) + (c0 gt 0.6)
+meas tran c4 find v(code4) at=9.5u
+meas tran c3 find v(code3) at=9.5u
+meas tran c2 find v(code2) at=9.5u
+meas tran c1 find v(code1) at=9.5u
+meas tran c0 find v(code0) at=9.5u
+meas tran supply find v(vdd) at=9.5u
+let code = 16*(c4 gt supply/2) + 8*(c3 gt supply/2) + 4*(c2 gt supply/2) + 2*(c1 gt supply/2) + (c0 gt supply/2)
 print done_us code
 
-* the found code through the trim pins, enable held high for the operating point
-meas tran supply find v(vdd) at=7.4u
-let t4 = supply*(c4 gt 0.6)
-let t3 = supply*(c3 gt 0.6)
-let t2 = supply*(c2 gt 0.6)
-let t1 = supply*(c1 gt 0.6)
-let t0 = supply*(c0 gt 0.6)
-set sup = $&supply
-set trim4 = $&t4
-set trim3 = $&t3
-set trim2 = $&t2
-set trim1 = $&t1
-set trim0 = $&t0
-alter @ven[pulse] = [ $sup $sup 0 1n 1n 1 2 ]
-alter vovr dc = $sup
-alter vtrim4 dc = $trim4
-alter vtrim3 dc = $trim3
-alter vtrim2 dc = $trim2
-alter vtrim1 dc = $trim1
-alter vtrim0 dc = $trim0
+* the logic's state into the nodesets of the operating points, then the found code through the trim pins
+* Without the flops' state the operating point has many solutions, and at the cold corners source
+* stepping failed and the transient fallback ran for tens of minutes.
+.include ../build/logic/ottgmc_cal_keep.control
+reset
+let t4 = supply*(c4 gt supply/2)
+let t3 = supply*(c3 gt supply/2)
+let t2 = supply*(c2 gt supply/2)
+let t1 = supply*(c1 gt supply/2)
+let t0 = supply*(c0 gt supply/2)
+alter @ven[pwl] = [ 0 $&supply 1u $&supply ]
+alter vovr dc = $&supply
+alter vtrim4 dc = $&t4
+alter vtrim3 dc = $&t3
+alter vtrim2 dc = $&t2
+alter vtrim1 dc = $&t1
+alter vtrim0 dc = $&t0
+
+* A failed operating point leaves the last plot current, so every sweep must make a new one.
 save outp outn
 foreach mode 0 1 2 3
-  let m1 = $sup*floor($mode/2)
-  let m0 = $sup*($mode - 2*floor($mode/2))
+  let m1 = supply*floor($mode/2)
+  let m0 = supply*($mode - 2*floor($mode/2))
   alter vmode1 dc = $&m1
   alter vmode0 dc = $&m0
+  set before = "$curplot"
   ac dec 100 10k 200meg
+  strcmp unchanged "$curplot" "$before"
+  if $unchanged eq 0
+    echo Error: the AC analysis of mode $mode found no operating point
+    quit
+  end
   let gain = db(v(outp) - v(outn))
   wrdata ac_mode_$mode gain
 end

@@ -1,4 +1,4 @@
-"""Gain and THD of the 1 MHz tone that bench/tone.sp wrote, over its last three periods."""
+"""Gain and THD of the 1 MHz tone that bench/tone.sp wrote, over two whole periods after the calibration."""
 
 import os
 from pathlib import Path
@@ -6,8 +6,8 @@ from pathlib import Path
 from ottgmc import data, post, tone
 
 FREQUENCY = 1e6
-START = 8.5e-6
-PERIODS = 3
+START = 9.5e-6
+PERIODS = 2
 
 
 def main():

@@ -147,6 +147,39 @@ whole sign-off needs about an hour on 8 cores. Nothing was cut yet: the 40-cycle
 with gt. A vector of one plot is gone after the next analysis, so values that later analyses need
 are kept with set. `wrdata name$mode.txt` reads a variable called mode.txt.
 
+Runs at the corners
+-------------------
+
+These entries come from the work that made the whole-IP runs complete at every corner. Unless an entry
+says otherwise, its figures come from `signoff sim` runs of the first cut's schematics at slow_cold
+(ss, 1.08 V, -40 C) with the mismatch samples that the calibrate rows draw.
+
+**NaN inside clock edges.** With a pulse clock the whole-IP transient stopped with a timestep too small
+inside a clock edge. The step control let one step cover most of a 1 ns edge, every flop switched
+inside it, and Newton walked undamped (the kit's compact models limit no junction or gate voltage)
+until the solution vector held NaN, from which no smaller step recovered. The clock and enable are now
+PWL sources with a point every 0.25 ns along each edge (bench/pins.inc), so each edge carries
+breakpoints. With it the calibration transient of the first cut reached its end in all four slow_cold
+samples (done 6.0 us, codes 6, 3, 4 and 3), where two of four had stopped before.
+
+**reltol 1e-3 tried for speed and dropped.** At reltol 1e-3 two of the same four slow_cold samples
+stopped with a timestep too small, at 0.418 us (where bias_ok releases the logic) and at 5.559 us
+(8 ns after a falling clock edge, where the comparator decides). These internal edges carry no
+breakpoint, so the larger steps that reltol 1e-3 allows cross them in one go. Sample 2 also ended at
+code 1 against 3. The benches keep the sign-off's reltol of 1e-4 and cap the step at 5 ns.
+
+**AC operating points after the calibration.** With the gmin methods skipped, source stepping failed at
+slow_cold in all four samples, and the transient fallback had not finished when the 30-minute limit
+stopped the runs. Nodesets on every flop's storage nodes, filled from the transient's last point
+through alterparam and reset (scripts/logic_state.py), did not change that. The operating point of the
+powered IP with the clock idle failed the same way in the noise deck at slow_cold, so the logic is not
+the only cause. A 100 Mohm shunt from every node to ground (rshunt) let the transient fallback finish
+in about four minutes there, and the calibrate deck now carries it. The shunt is under 1% of a unit's
+output conductance. The nodesets stay, because they select the logic's real state.
+
+**Decks that stop on a failed analysis.** A transient that stops early or an AC sweep that finds no
+operating point now ends the deck with an error line, so no figure is written from an older plot.
+
 Logic
 -----
 

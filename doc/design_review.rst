@@ -124,3 +124,150 @@ Second reading
      - Drift after calibration is neither budgeted nor simulated.
      - still open, listed
      - No run calibrates at one temperature and measures at the other yet.
+
+Second review, after the first cut
+----------------------------------
+
+The first cut worked at the typical corner only. Its netlists, benches and runs were read again, single
+units were probed at the corners and at the crossings (ff 1.08 V 125 C and ss 1.32 V -40 C), and the plan
+was revised twice more. Each revision was read by reviewers who had only the specification, the plan and
+the findings before theirs. The cases below are what they showed, with the fix that the design now
+carries. The Results section of the README and signoff/pending say which of the covering runs meet their
+rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - No headroom window at slow_hot: the constant-gm current rises 25% and the old vcm generator climbs to
+       0.82 V, 33 mV above what the PMOS sources leave (51 mV at ff 1.08 V 125 C).
+     - serious
+     - Wider sinks and sources, vcm at the midpoint of replicas of both window edges, margins of 30 mV (10 mV
+       at the two hot 1.08 V conditions).
+     - bench/gm_unit.sp at the four corners and both crossings (V_N, V_P, vcm, margins). calibrate at every
+       corner.
+   * - 12
+     - The CMFB's trimmed share (12%) cannot absorb the 11% corner shift of the fixed sources.
+     - serious
+     - A quarter of each source under CMFB, through the same cascode, with vbp from a source copy whose drain
+       is held at vcm.
+     - bench/gm_unit.sp, trimmed current at six conditions.
+   * - 13
+     - The buffer's pair ran 18% above its diodes for gain, which broke the tanh and inverse cancellation
+       (-42.3 dBc alone).
+     - serious
+     - Equal currents, and NMOS cascodes on vcm on the pair's drains for the gain.
+     - bench/buffer_dc.sp THD at every corner. tone at every corner.
+   * - 14
+     - A flat reference current makes 2/gm grow 71% over temperature, about 9% of drift after calibration.
+     - serious
+     - The constant-gm reference stays, so G follows 1/R, and the wider devices carry its 25% rise at hot.
+     - The drift run (make drift).
+   * - 15
+     - The replica's own +-0.2 V swing leaves about 75 mV a device at 1.08 V and 125 C, so the ramp fell to
+       0.61 and 0.43 of ideal.
+     - serious
+     - A Miller integrator: the unit drives the virtual ground of a two-stage OTA with the replica array in
+       feedback, so only the OTA's output swings.
+     - bench/replica_ramp.sp at six conditions (ramp over G·T·V/C, spread within +-1%).
+   * - 16
+     - The replica's offset, about 3 mV at 1 sigma, is +-5% of edge at 3 sigma.
+     - serious
+     - Two searches. The second reverses the taps, swaps the comparator's reference routing and inverts the
+       decision, and the mean of the two codes cancels both offsets.
+     - The logic bench with a behavioural offset. calibrate with its mismatch samples.
+   * - 17
+     - Averaging two rounded 5-bit codes leaves up to a whole step.
+     - serious
+     - Two more bits of 1/2 and 1/4 step in the replica array, two 7-bit searches and one truncation, 0.63 of
+       a step at most. Trim range 0.76 to 1.32.
+     - The logic bench at ideal codes on quarter steps. calibrate.
+   * - 18
+     - Untrimmed device capacitance was 27 to 59% of the 20 MHz nodes and does not follow the MIM corner.
+     - serious
+     - Superseded by finding 22.
+     - As finding 22.
+   * - 19
+     - At 60% duty the comparator has 40 ns, not 50, to decide.
+     - minor
+     - 1 mV resolved within 35 ns at every corner.
+     - bench/comparator_offset.sp at every corner.
+   * - 20
+     - A failed AC operating point left the previous mode's data, which was written under the new name.
+     - serious for verification
+     - Every deck checks that each analysis made a new plot, or that a transient reached its end, and stops
+       with an error otherwise. The AC operating points start from the logic's final state.
+     - bench/calibrate.sp and bench/tone.sp.
+   * - 21
+     - With the reference merely swapped, one pair decides each search at 1.08 V, so no pair's offset changes
+       sign.
+     - serious
+     - In the second search the high pair takes (refp, outn) and the low pair (refn, outp). The pairs' gm stay
+       within 2x, and the OTA's output common mode within 2 mV of the reference's.
+     - bench/comparator_offset.sp, both routings at every corner.
+   * - 22
+     - Device capacitance moves a few percent over the corners while cap_cmim moves 10%, so a node with device
+       fraction p errs by (p - p_rep)(d - m).
+     - serious
+     - Each node's fixed MIM is reduced by its device part, every node's fraction is equalised in the 20 MHz
+       mode with dummy copies of a unit's output devices, and the replica carries its own share.
+     - The node bench (fractions). calibrate in the 20 and 2.5 MHz modes at slow_hot and fast_cold, and at
+       ff 1.08 V 125 C.
+   * - 23
+     - The replica's rising input device loses 127 mV of Vds under a cascode on vcm.
+     - serious
+     - The replica's NMOS cascode gates sit about 80 mV above vcm on their own line.
+     - bench/replica_ramp.sp, input devices' Vds margin.
+   * - 24
+     - The NMOS window edge left out the gate swing, so sinks went 6 to 10 mV into triode at mid-window.
+     - serious
+     - V_N includes 45 mV of gate swing. Input common mode is vcm +-20 mV.
+     - bench/gm_unit.sp with the gates at vcm +-50 mV.
+   * - 25
+     - The clock duty was attributed backwards.
+     - minor
+     - The comparator is checked at 60% duty and the replica's settling at 40%.
+     - bench/comparator_offset.sp and bench/replica_ramp.sp.
+   * - 26
+     - Rounding the mean of the two codes again turns an ideal 0 into 1.
+     - minor
+     - The mean is truncated.
+     - The logic bench at ideal codes k and k +- 1/8.
+   * - 27
+     - Plain PMOS sources reach G/gout of only 9 to 47 at 1.08 V and 125 C.
+     - serious
+     - Cascoded PMOS sources, moderate-inversion sources under a weak-inversion cascode on its own line.
+     - bench/gm_unit.sp loss and lag at 20 MHz. ripple_20m at every corner.
+   * - 28
+     - Sink, input device, two PMOS devices and both swings use about 1.0 V of 1.08 V at 125 C.
+     - serious
+     - Margins of 10 mV at the two hot 1.08 V conditions, bought with devices off the output node. A row that
+       still misses there after three recorded attempts stands out of reach with its best figure.
+     - bench/gm_unit.sp. calibrate and tone at slow_hot and at the crossing.
+   * - 29
+     - A +-0.15 deg window on loss less lag still lets the ripple row fail, since loss also lowers the gain.
+     - serious
+     - Each condition's loss and lag must give at most 0.25 dB of ripple through the filter's small-signal
+       model, about +-0.07 deg.
+     - bench/gm_unit.sp at six conditions. ripple_20m at every corner.
+   * - 30
+     - Nodes with different device fractions move apart at a corner, which shifts biquad B's Q.
+     - serious
+     - Every node's fraction is equalised in the 20 MHz mode.
+     - The node bench. calibrate at slow_hot, fast_cold and ff 1.08 V 125 C.
+   * - 31
+     - The probed unit keeps only +8 and +4 mV of margin, and wider cascodes add output capacitance and lag.
+     - serious
+     - Only devices off the output node (sources and sinks) are widened. The CMFB loop is checked again.
+     - bench/gm_unit.sp at six conditions. stability at every corner.
+   * - 32
+     - Cascoded units are 14 to 22% noisier than the first cut's unit.
+     - minor
+     - Budget of 540 uVrms. If the row fails, the pair and sinks are made quieter at the same G.
+     - noise_20m at typical.
