@@ -9,36 +9,41 @@ ottgmc bias: operating point, power-down, and settling after enable and after a 
 vsupply vdd 0 {vdd}
 vstep enable 0 pulse(0 {vdd} 2u 1n 1n 1 2)
 rsource enable en 100
-xbias en vbn vcm bias_ok vdd 0 bias
+xbias en vbn vbp vpc vcm bias_ok vdd 0 bias
 
-* loads: the sinks' gates on vbn, the CMFB gates on vcm, a flop input on bias_ok
+* loads: the sinks' gates on vbn, the sources' gates on vbp and vpc, the cascode and CMFB gates on vcm,
+* a flop input on bias_ok
 cvbn vbn 0 3p
-cvcm vcm 0 0.25p
+cvbp vbp 0 3p
+cvpc vpc 0 6p
+cvcm vcm 0 3p
 cok bias_ok 0 10f
 
 * quarter-scale gm half cell, drain at vcm like the real input device
 ecopy vcmcopy 0 vcm 0 1
 vprobe vcmcopy probe 0
 xinput probe vcm tail 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xsink tail vbn 0 0 sg13_lv_nmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xsink tail vbn 0 0 sg13_lv_nmos w=24u l=0.5u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.36u
 
 * supply ramp with enable tied high
 vramp vddramp 0 pwl(0 0 1u {vdd})
-xbiasramp vddramp vbnramp vcmramp okramp vddramp 0 bias
+xbiasramp vddramp vbnramp vbpramp vpcramp vcmramp okramp vddramp 0 bias
 cvbnramp vbnramp 0 3p
-cvcmramp vcmramp 0 0.25p
+cvbpramp vbpramp 0 3p
+cvpcramp vpcramp 0 6p
+cvcmramp vcmramp 0 3p
 cokramp okramp 0 10f
 ecopyramp vcmcopyramp 0 vcmramp 0 1
 vproberamp vcmcopyramp proberamp 0
 xinputramp proberamp vcmramp tailramp 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xsinkramp tailramp vbnramp 0 0 sg13_lv_nmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xsinkramp tailramp vbnramp 0 0 sg13_lv_nmos w=24u l=0.5u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.36u
 
 .options method=gear reltol=1e-4
 .tran 2n 12u
 
 .control
 set num_threads=1
-save v(vbn) v(vcm) v(bias_ok) v(okramp) vsupply#branch vprobe#branch vproberamp#branch
+save v(vbn) v(vcm) v(vbp) v(vpc) v(bias_ok) v(okramp) vsupply#branch vprobe#branch vproberamp#branch
 run
 
 * power-down, before en rises at 2 us
@@ -49,6 +54,8 @@ meas tran bias_ok_off_v find v(bias_ok) at=1.9u
 * operating point, 10 us after en
 meas tran vbn_v find v(vbn) at=12u
 meas tran vcm_v find v(vcm) at=12u
+meas tran vbp_v find v(vbp) at=12u
+meas tran vpc_v find v(vpc) at=12u
 meas tran i_ref_a find vprobe#branch at=12u
 meas tran idd_a avg vsupply#branch from=11u to=12u
 meas tran bias_ok_v find v(bias_ok) at=12u

@@ -12,12 +12,12 @@ STARTS = {"startup_ramp.txt": 1.2e-6, "startup_enable.txt": 1.0e-6}
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    curves = {name: data.read_columns(folder / name, 4) for name in STARTS}
+    curves = {name: data.read_columns(folder / name, 8) for name in STARTS}
     for figure, band in BANDS.items():
         worst = 0.0
         for name, start in STARTS.items():
             curve = curves[name]
-            for column in (1, 3):
+            for column in (1, 3, 5, 7):
                 # A bias that never settles in the record is given the record's length, which the row fails.
                 try:
                     settle = transient.settle_time(curve[:, 0], curve[:, column], start, band)

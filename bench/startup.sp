@@ -6,23 +6,23 @@ vsup vdd 0 pwl(0 0 0.2u 0 1.2u {vdd})
 ven enr 0 pwl(0 0 0.2u 0 1.2u {vdd})
 ren enr en 50
 
-xbias en vbn vcm bias_ok vdd 0 bias
+xbias en vbn vbp vpc vcm bias_ok vdd 0 bias
 
 * the filter at code 16 in the 20 MHz mode, as the bias load
 vhi hi 0 {vdd}
-xfilter vcm vcm outp outn vcm vbn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hi 0 0 0 0 vdd 0 filter
+xfilter vcm vcm outp outn vcm vbn vbp vpc 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hi 0 0 0 0 vdd 0 filter
 coutp outp 0 0.2p
 coutn outn 0 0.2p
 
 .control
-save vbn vcm bias_ok vdd
+save vbn vcm vbp vpc bias_ok vdd
 tran 2n 8u
-wrdata startup_ramp.txt v(vbn) v(vcm)
+wrdata startup_ramp.txt v(vbn) v(vcm) v(vbp) v(vpc)
 meas tran supply find v(vdd) at=7.9u
 meas tran ok_ramp find v(bias_ok) at=7.9u
 alter @vsup[pwl] = [ 0 $&supply 1u $&supply ]
 alter @ven[pwl] = [ 0 0 1u 0 1.001u $&supply ]
 tran 2n 8u
-wrdata startup_enable.txt v(vbn) v(vcm)
+wrdata startup_enable.txt v(vbn) v(vcm) v(vbp) v(vpc)
 meas tran ok_enable find v(bias_ok) at=7.9u
 .endc

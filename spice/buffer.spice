@@ -1,29 +1,49 @@
 * Unity-gain buffer between the biquads
-.subckt buffer inp inn outp outn vcmfb vbp vbn vdd vss
+.subckt buffer inp inn outp outn vcm cmout vcmfb vbp vbn vdd vss
 
-* input pair, weak inversion at 100 uA
-xm1 outn inp tail vss sg13_lv_nmos w=80u l=0.3u ng=8 ad=15.2p as=18.2p pd=83u ps=104u
-xm2 outp inn tail vss sg13_lv_nmos w=80u l=0.3u ng=8 ad=15.2p as=18.2p pd=83u ps=104u
-xm3 tail vbn vss vss sg13_lv_nmos w=60u l=1u ng=20 ad=11.4p as=12.2p pd=67.6u ps=81.5u
+* pair and diodes in weak inversion
+* Their gm match, so the pair's tanh and the diodes' inverse cancel. R_o is one diode's 1/gm.
+* The pair is 7% wider to make up for both devices' gds, about 4% of gm each. Cascodes on vcm
+* were tried and dropped, because the pair then sat 60 mV into triode and the gain fell 7 dB.
+xm1 outn inp shared vss sg13_lv_nmos w=86u l=1u ng=8 ad=16.34p as=19.565p pd=89.04u ps=111.14u
+xm2 outp inn shared vss sg13_lv_nmos w=86u l=1u ng=8 ad=16.34p as=19.565p pd=89.04u ps=111.14u
+xm3 outp outp shared vss sg13_lv_nmos w=80u l=1u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u
+xm4 outn outn shared vss sg13_lv_nmos w=80u l=1u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u
 
-* diode loads at 85 uA
-* Pair and diodes run in weak inversion, so the gain is near the ratio of their currents, and Ro is
-* 1/gm, about 0.08/G. The pair takes 18% more current to make up for the output conductance.
-xm4 outp outp shared vss sg13_lv_nmos w=80u l=0.3u ng=8 ad=15.2p as=18.2p pd=83u ps=104u
-xm5 outn outn shared vss sg13_lv_nmos w=80u l=0.3u ng=8 ad=15.2p as=18.2p pd=83u ps=104u
-xm6 shared vbn vss vss sg13_lv_nmos w=51u l=1u ng=17 ad=9.69p as=9.69p pd=57.7u ps=57.7u
+* shared sink, 7.5 unit sinks
+xm7 shared vbn vss vss sg13_lv_nmos w=720u l=0.5u ng=60 ad=136.8p as=140.4p pd=742.8u ps=767.4u
 
-* fixed sources, 150 uA
-xm7 outp vbp vdd vdd sg13_lv_pmos w=420u l=8u ng=30 ad=79.8p as=84p pd=431u ps=459u
-xm8 outn vbp vdd vdd sg13_lv_pmos w=420u l=8u ng=30 ad=79.8p as=84p pd=431u ps=459u
+* fixed sources, three quarters
+xm8 outp vbp vdd vdd sg13_lv_pmos w=672u l=1u ng=64 ad=127.68p as=130.83p pd=696.32u ps=717.92u
+xm9 outn vbp vdd vdd sg13_lv_pmos w=672u l=1u ng=64 ad=127.68p as=130.83p pd=696.32u ps=717.92u
 
-* trimmed sources, 20 uA under common-mode feedback
-xm9 outp vcmfb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
-xm10 outn vcmfb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
+* trimmed sources
+xm10 outp vcmfb vdd vdd sg13_lv_pmos w=98u l=0.5u ng=14 ad=18.62p as=20.72p pd=103.32u ps=117.92u
+xm11 outn vcmfb vdd vdd sg13_lv_pmos w=98u l=0.5u ng=14 ad=18.62p as=20.72p pd=103.32u ps=117.92u
+
+* common-mode feedback with a mirror load
+* Its output cmout is a port so the stability bench can open the loop. Tie it to vcmfb outside.
+* Its diode matches the trimmed sources' density, so at balance vcmfb sits at the diode's level and the
+* loop leaves little systematic offset.
+* The gain is the ratio of pair and diode currents, which a common-mode error of 1 mV moves by about
+* 3%, so this loop has gain where the integrators' CMFB has a diode. The outputs are low-impedance
+* nodes, so the extra gain costs no stability.
+xm12 mirror outp tp vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm13 cmout vcm tp vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm14 tp vbn vss vss sg13_lv_nmos w=12u l=0.5u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xm15 mirror outn tn vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm16 cmout vcm tn vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm17 tn vbn vss vss sg13_lv_nmos w=12u l=0.5u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xm18 mirror mirror vdd vdd sg13_lv_pmos w=14u l=0.5u ng=2 ad=2.66p as=4.76p pd=14.76u ps=29.36u
+xm19 cmout mirror vdd vdd sg13_lv_pmos w=14u l=0.5u ng=2 ad=2.66p as=4.76p pd=14.76u ps=29.36u
 
 * wiring, estimate
-xcw1 tail vss cparasitic c=5f
-xcw2 shared vss cparasitic c=5f
-xcw3 outp vss cparasitic c=10f
-xcw4 outn vss cparasitic c=10f
+xcw1 shared vss cparasitic c=10f
+xcw4 outp vss cparasitic c=10f
+xcw5 outn vss cparasitic c=10f
+xcw6 vcmfb vss cparasitic c=5f
+xcw10 cmout vss cparasitic c=2f
+xcw7 mirror vss cparasitic c=2f
+xcw8 tp vss cparasitic c=2f
+xcw9 tn vss cparasitic c=2f
 .ends buffer

@@ -1,40 +1,50 @@
 * Unit transconductor
-.subckt gm inp inn outp outn vcmfb vbp vbn vcm vdd vss
+.subckt gm inp inn outp outn vcmfb vbp vpc vnc vbn vdd vss wsrc=168u wsink=96u wtrim=28u
 
-* input pair, moderate inversion at 40 uA
-xm1 dn inp sp vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
-xm2 dp inn sn vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
+* input pair
+xm1 dn inp sp vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xm2 dp inn sn vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
-* cascodes on vcm, weak inversion
-* Their gates sit on vcm, so the input drains settle at vcm less a weak-inversion Vgs, about 0.15 V
-* above the input sources. The input pair alone reaches an intrinsic gain near 20 at Vds = Vgs.
-xm9 outn vcm dn vss sg13_lv_nmos w=160u l=0.5u ng=16 ad=30.4p as=33.4p pd=166u ps=191u
-xm10 outp vcm dp vss sg13_lv_nmos w=160u l=0.5u ng=16 ad=30.4p as=33.4p pd=166u ps=191u
-
-* degeneration sets G near 150 uS
+* degeneration, G near 150 uS
 xr1 sp sn vss rppd w=1u l=26u b=0
 
-* lead for the source-node pole
-* The source nodes and the rppd form a pole near 500 MHz, 2 degrees of lag at 20 MHz. This cap puts a zero
-* on it, so each integrator stays within a few tenths of a degree of 90 in the 20 MHz mode.
+* lead on the source-node pole
 xc1 sp sn cap_cmim w=5.6u l=5.6u
 
-* sinks, 4 x the bias reference finger
-xm3 sp vbn vss vss sg13_lv_nmos w=12u l=1u ng=4 ad=2.28p as=3.18p pd=13.5u ps=20.1u
-xm4 sn vbn vss vss sg13_lv_nmos w=12u l=1u ng=4 ad=2.28p as=3.18p pd=13.5u ps=20.1u
+* sinks
+xm3 sp vbn vss vss sg13_lv_nmos w={wsink} l=0.5u ng=8 ad={0.19u*wsink} as={0.2275u*wsink}
++ pd={wsink+3.04u} ps={wsink+2*wsink/8+3.64u}
+xm4 sn vbn vss vss sg13_lv_nmos w={wsink} l=0.5u ng=8 ad={0.19u*wsink} as={0.2275u*wsink}
++ pd={wsink+3.04u} ps={wsink+2*wsink/8+3.64u}
 
-* fixed sources, 30 uA, long for low gout
-xm5 outp vbp vdd vdd sg13_lv_pmos w=84u l=8u ng=6 ad=15.96p as=20.16p pd=85.8u ps=113.4u
-xm6 outn vbp vdd vdd sg13_lv_pmos w=84u l=8u ng=6 ad=15.96p as=20.16p pd=85.8u ps=113.4u
+* NMOS cascodes
+xm9 outn vnc dn vss sg13_lv_nmos w=160u l=0.5u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
+xm10 outp vnc dp vss sg13_lv_nmos w=160u l=0.5u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
 
-* trimmed sources, 5 uA under common-mode feedback
-* These stay short and small so that the feedback gate node stays fast with five units on it.
-xm7 outp vcmfb vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm8 outn vcmfb vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* fixed sources
+* PMOS fingers stay at 10 um or less, because the kit's PMOS loses most of its current above about
+* 16 um a finger. Mirrors keep one finger width on both sides.
+xm5 pp vbp vdd vdd sg13_lv_pmos w={wsrc} l=1u ng=16 ad={0.19u*wsrc} as={0.20875u*wsrc}
++ pd={wsrc+6.08u} ps={1.125*wsrc+6.68u}
+xm6 pn vbp vdd vdd sg13_lv_pmos w={wsrc} l=1u ng=16 ad={0.19u*wsrc} as={0.20875u*wsrc}
++ pd={wsrc+6.08u} ps={1.125*wsrc+6.68u}
+
+* trimmed sources, a quarter of the current
+* They are short, at the fixed sources' density, to keep the CMFB gate node light with five units on it.
+xm7 pp vcmfb vdd vdd sg13_lv_pmos w={wtrim} l=0.5u ng=4 ad={0.19u*wtrim} as={0.265u*wtrim}
++ pd={wtrim+1.52u} ps={1.5*wtrim+2.12u}
+xm8 pn vcmfb vdd vdd sg13_lv_pmos w={wtrim} l=0.5u ng=4 ad={0.19u*wtrim} as={0.265u*wtrim}
++ pd={wtrim+1.52u} ps={1.5*wtrim+2.12u}
+
+* PMOS cascodes
+xm11 outp vpc pp vdd sg13_lv_pmos w=320u l=0.5u ng=32 ad=60.8p as=63.8p pd=332.16u ps=352.76u
+xm12 outn vpc pn vdd sg13_lv_pmos w=320u l=0.5u ng=32 ad=60.8p as=63.8p pd=332.16u ps=352.76u
 
 * wiring, estimate
 xcw1 sp vss cparasitic c=5f
 xcw2 sn vss cparasitic c=5f
 xcw3 dp vss cparasitic c=3f
 xcw4 dn vss cparasitic c=3f
+xcw5 pp vss cparasitic c=3f
+xcw6 pn vss cparasitic c=3f
 .ends gm
