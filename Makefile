@@ -34,7 +34,7 @@ filter: $(VENV) logic
 
 # Whole sign-off, as CI runs it
 signoff: $(VENV) logic
-	signoff run signoff/ottgmc.toml
+	for config in signoff/ottgmc.toml signoff/integrator_b1.toml; do signoff run $$config || exit 1; done
 
 # Calibration logic
 

@@ -147,6 +147,87 @@ whole sign-off needs about an hour on 8 cores. Nothing was cut yet: the 40-cycle
 with gt. A vector of one plot is gone after the next analysis, so values that later analyses need
 are kept with set. `wrdata name$mode.txt` reads a variable called mode.txt.
 
+Revised core
+------------
+
+These entries come from the revision of the bias, the unit, the CMFB and the buffer for the headroom
+window. Figures come from schematic runs of bench/gm_unit.sp, bench/buffer_dc.sp, bench/bias_dc.sp and
+bench/startup.sp at the corner named.
+
+**Wide PMOS fingers.** A 96 um PMOS carried 16 uA as four fingers and 70 uA as sixteen at the same bias,
+and its current collapses above about 16 um a finger. NMOS current also moved about 10% with the finger
+width. The first mirrors were off by up to four times. PMOS fingers are now at most 10.5 um, and every
+mirror keeps one finger width.
+
+**vbn diode under a cascode.** With the shorter 0.5 um sinks, vbn (0.24 V) sits below the sinks' drain
+level (0.29 V), so a cascoded vbn diode put its input copy 50 mV into triode and the sinks ran 15%
+high. That branch has no cascode now and a wider 27 um diode. The trimmed share rests only on
+cascoded copies.
+
+**CMFB common-mode offset.** With a plain vbp diode the trimmed source needed up to 66% more than
+nominal, and the low-gain diode CMFB left the outputs 35 to 72 mV below vcm. vbp now comes from a
+quarter unit half whose trimmed copy sits on a copy of the CMFB's balanced gate, and the outputs sit
+0.5 to 14 mV above vcm over the six conditions.
+
+**Window centring.** A tap at the divider's middle put vcm 35 mV high at the hot conditions. A tap 5/12
+from the NMOS edge, a 48 um NMOS-edge sink copy and a 7 um triode device hold the sources 3 to 27 mV
+above their saturation edge. The margins are 143/146 mV (N/P) at typical, 35/17 mV at slow_hot and
+26/31 mV at ff 1.08 V 125 C.
+
+**Buffer cascodes on vcm.** They held the pair's drains at vcm less the cascode's Vgs, 60 mV below
+saturation, and the gain fell to -7 dB. The cascodes were dropped and the pair and diodes went to
+L = 1 um instead, which left node a2 with 1.18 pF of device capacitance a side, more than its group A
+can give up (open).
+
+**Buffer gain and common mode.** Gain follows the ratio of pair to diode current, about 3% a millivolt
+of output common-mode error, and the buffer's CMFB offset reached 40 mV. A CMFB with a mirror load
+whose diode matches the trimmed density, and a pair 7% wider than its diodes for the two devices'
+gds, keep its THD alone at -68 to -74 dBc over the four corners.
+
+**Slow start on a live supply.** The kick released on vbn too early and the 30 pF of unit gates on
+vpc and vbp slewed from vdd at 5 to 10 uA, so settling took 5.4 us at typical. A 6/0.5 um release
+device and kick pull-downs on vpc and vbp bring it to 1.5 us.
+
+**bias_ok.** Moved to the sinks' geometry, the detector rose at 5% of the current while vcm was still
+low. A weak leak on its sense node makes it assert at 80%.
+
+Revised calibration
+-------------------
+
+Figures come from schematic runs of bench/replica_ramp.sp (40% duty) and bench/comparator_offset.sp
+(60% duty, two mismatch samples).
+
+**Replica cascode line.** At 80 mV above vcm the rising input device, which loses about 125 mV of Vds
+over the ramp, sat 72 mV in triode at typical, and 41 mV at 140 mV above vcm at slow_cold. The line
+now sits 0.16 to 0.27 V above vcm. The cascodes may then enter triode, which costs nothing in a Miller
+integrator, because the OTA holds the unit's outputs still.
+
+**OTA output device.** At 60/0.5 um and 80 uA the second stage's PMOS kept 0.3 mV of margin at the
+decision at typical. At 240/0.5 um it keeps 40 to 117 mV over the four corners.
+
+**OTA output common mode (open).** It sits 2.4 to 4.4 mV from the centre tap at typical, slow_hot and
+fast_cold, against 2 mV. The CMFB diode and the first stage's loads sit at different Vds, and their
+ratio error becomes an offset of the CMFB pair.
+
+**Replica against filter G (open).** The ramp over G·T·V/C runs from 0.964 at slow_cold to 1.035 at
+slow_hot. The replica's unit has 4.5% more small-signal G than a filter unit, whose input device sits
+near its triode edge with its cascode on vcm, and the large-signal loss is 2.5 to 3.2%, three times
+the 0.9% estimated in the review. Both move with the corner.
+
+**Comparator bench.** The reversed stimulus first cancelled itself and the swap-high threshold read
+-11.75 mV, and a fixed 1 mV overdrive failed once a sample's offset exceeded it. The resolve time is
+now taken two steps past each sample's own threshold. The two routings' thresholds change sign
+(+0.25 and -0.75 mV, +2.75 and -2.75 mV at typical) and cancel in their mean.
+
+**Logic kept small.** The standard cells dominate the CPU time of the whole-IP transient. The search
+needs no bit pointer (the trial bit is the lowest set bit of the search register), the register that
+later holds the first code counts the settle wait, and rep_rst and rep_int are themselves the phase
+flops. The netlist has 21 flops and 176 cells against the first cut's 28 and 121.
+
+**Logic bench.** A scrambled flop whose reset is already low never sees a reset edge in RTL, so the
+bench scrambles a released synchroniser and then drops en or bias_ok. An assertion on the parameter
+became a $check cell with no SPICE model, so it is an elaboration-time error instead.
+
 Runs at the corners
 -------------------
 
