@@ -258,6 +258,13 @@ the only cause. A 100 Mohm shunt from every node to ground (rshunt) let the tran
 in about four minutes there, and the calibrate deck now carries it. The shunt is under 1% of a unit's
 output conductance. The nodesets stay, because they select the logic's real state.
 
+**Revised IP stops inside the settle wait (open).** With the revised core, replica and logic, all four
+typical mismatch samples of the calibrate bench stop with a timestep too small at 3.62, 2.04, 2.82
+and 1.74 us, 20 to 42 ns after a rising clock edge, where no logic switches and the clock's breakpoints
+do not reach. The replica is powered through the whole wait, and none of its loops has a stability run
+yet, so it is the first place to look. The same runs take about 30 minutes of CPU for 3.6 us with
+eight in parallel.
+
 **Decks that stop on a failed analysis.** A transient that stops early or an AC sweep that finds no
 operating point now ends the deck with an error line, so no figure is written from an older plot.
 

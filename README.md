@@ -47,9 +47,11 @@ is drawn yet), on the bench named. The crossings are ff at 1.08 V and 125 C, and
 | bias settling to 2% after en (us) | 1.5 | | | | | | startup |
 | logic bench failures, checks, unknown outputs | 0, 17190, 0 | | | | | | logic |
 
-Blank cells were not run. The logic's gate netlist passes the same bench with 17338 checks. A calibrate
-run of the revised IP at typical stopped with a timestep too small 25 to 36 ns after a clock edge inside
-the settle wait (2.04 and 3.62 us), which is the open item the next runs must clear. doc/design_notes.rst
+Blank cells were not run. The logic's gate netlist passes the same bench with 17338 checks. The calibrate
+runs of the revised IP at typical stop with a timestep too small 20 to 42 ns after a rising clock edge
+inside the settle wait (1.74 to 3.62 us over the four mismatch samples), and its whole-IP transient
+takes about 8 minutes of CPU a microsecond with eight runs in parallel. Both are the open items the next
+runs must clear. doc/design_notes.rst
 gives the runs behind these figures and each failure met on the way.
 
 ## Set-up and use
