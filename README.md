@@ -51,7 +51,8 @@ Blank cells were not run. The logic's gate netlist passes the same bench with 17
 runs of the revised IP at typical stop with a timestep too small 20 to 42 ns after a rising clock edge
 inside the settle wait (1.74 to 3.62 us over the four mismatch samples), and its whole-IP transient
 takes about 8 minutes of CPU a microsecond with eight runs in parallel. Both are the open items the next
-runs must clear. doc/design_notes.rst
+runs must clear. A whole `.ci/run` on a clean clone took 71 minutes on 8 cores and ended SIGNOFF OPEN
+for both configurations, with the faults check passing. doc/design_notes.rst
 gives the runs behind these figures and each failure met on the way.
 
 ## Set-up and use
