@@ -72,16 +72,16 @@ LOGIC_NETLIST := $(BUILD)/logic/ottgmc_cal.spice
 LOGIC_GATES   := $(BUILD)/logic/ottgmc_cal.v
 STDCELL_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-LOGIC_STATE   := $(BUILD)/logic/ottgmc_cal_state.spice
+LOGIC_DIGITAL := $(BUILD)/logic/ottgmc_cal_digital.spice
 
-logic: $(LOGIC_NETLIST) $(LOGIC_STATE)
+logic: $(LOGIC_NETLIST) $(LOGIC_DIGITAL)
 
 $(LOGIC_NETLIST) $(LOGIC_GATES) &: $(LOGIC_RTL) scripts/logic_netlist.py $(VENV)
 	$(PYTHON) scripts/logic_netlist.py --rtl $(LOGIC_RTL) --out $(BUILD)/logic
 
-# nodesets that carry the flops' state from the calibration transient into the AC operating points
-$(LOGIC_STATE): $(LOGIC_NETLIST) scripts/logic_state.py
-	$(PYTHON) scripts/logic_state.py $(LOGIC_NETLIST)
+# the same netlist as digital primitives, for the whole-IP transients
+$(LOGIC_DIGITAL): $(LOGIC_NETLIST) scripts/logic_digital.py
+	$(PYTHON) scripts/logic_digital.py --json $(BUILD)/logic/ottgmc_cal.json --out $@
 
 # vvp's status is kept through the log, and the summary line must show no failure.
 logic-test: $(LOGIC_RTL) $(LOGIC_BENCH)
@@ -165,6 +165,24 @@ $(foreach bench,$(CROSS_BLOCKS) calibrate,$(foreach condition,$(CROSS_CONDITIONS
 $(foreach condition,$(CROSS_CONDITIONS),\
   $(eval $(call bench_run,$(CROSS),integrator-$(condition),integrator,integrator_b1,\
     --corner $(CROSS_CORNER_$(condition)) $(CROSS_AT_$(condition)))))
+
+# Drift: calibrate at one extreme of supply and temperature, hold the code, sweep the modes at the other
+# The drift deck's own parameters drift_vdd and drift_temp set the second condition.
+
+DRIFT := $(BUILD)/drift
+
+DRIFT_AT_ss_cold_low  := --corner slow_cold --at drift_vdd=1.32 --at drift_temp=125
+DRIFT_AT_ss_hot_high  := --corner slow_hot --at vdd=1.32 --at drift_vdd=1.08 --at drift_temp=-40
+DRIFT_AT_ff_cold_low  := --corner fast_cold --at vdd=1.08 --at drift_vdd=1.32 --at drift_temp=125
+DRIFT_AT_ff_hot_high  := --corner fast_cold --at temp=125 --at drift_vdd=1.08 --at drift_temp=-40
+
+DRIFT_RUNS := ss_cold_low ss_hot_high ff_cold_low ff_hot_high
+
+.PHONY: drift
+drift: $(foreach run,$(DRIFT_RUNS),$(DRIFT)/drift-$(run).log)
+$(foreach run,$(DRIFT_RUNS),$(DRIFT)/drift-$(run).log): | logic layout
+
+$(foreach run,$(DRIFT_RUNS),$(eval $(call bench_run,$(DRIFT),drift-$(run),drift,ottgmc,$(DRIFT_AT_$(run)))))
 
 # Mismatch: 30 calibrate samples at typical, each a whole-IP transient and its AC sweeps
 .PHONY: mismatch

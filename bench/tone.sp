@@ -1,7 +1,7 @@
 * ottgmc calibration, then a 1 MHz tone in the 20 MHz mode
 .include ../spice/filter.spice
 .include ../spice/ottgmc.spice
-.include ../build/logic/ottgmc_cal.spice
+.include ../build/logic/ottgmc_cal_digital.spice
 .include pins.inc
 
 .param vdd=1.2
@@ -16,6 +16,8 @@ rsigp sigp inp 250
 rsign sign inn 250
 
 .control
+* XSPICE devices would lower trtol to 1 for the whole run
+set xtrtol=7
 save done outp outn inp inn vdd vdd#branch
 
 * Started from rest, as the calibrate bench. The run pauses when done rises, starts the tone 300 ns

@@ -252,7 +252,7 @@ code 1 against 3. The benches keep the sign-off's reltol of 1e-4 and cap the ste
 **AC operating points after the calibration.** With the gmin methods skipped, source stepping failed at
 slow_cold in all four samples, and the transient fallback had not finished when the 30-minute limit
 stopped the runs. Nodesets on every flop's storage nodes, filled from the transient's last point
-through alterparam and reset (scripts/logic_state.py), did not change that. The operating point of the
+through alterparam and reset (a generator since removed), did not change that. The operating point of the
 powered IP with the clock idle failed the same way in the noise deck at slow_cold, so the logic is not
 the only cause. A 100 Mohm shunt from every node to ground (rshunt) let the transient fallback finish
 in about four minutes there, and the calibrate deck now carries it. The shunt is under 1% of a unit's
@@ -385,11 +385,12 @@ code 13, extracted). Each bit's p capacitor now sits above its n capacitor, the 
 rows with buses as long as each row, and the outputs take the channel's outer tracks. Wiring fell to
 246 and 270 fF with 5 fF between the outputs.
 
-**b1 heavy with its fixed MIM at the floor (open).** The drawn node's non-MIM part is 1127 fF a side,
+**b1 heavy with its fixed MIM at the floor.** The drawn node's non-MIM part is 1127 fF a side,
 and group A's fixed MIM can give up at most 987 fF before it falls below the bank's least bit. cfix_b1
 sits at that floor and the node stays 140 fF a side heavy (b1_node, typical, extracted: 1595 against
 1455 fF, +9.6%). About 95 fF of it is wiring inside the cascode devices. Closing the gap needs cu_b1 of at
-least 1.66 pF (+14%), which means a larger scale for b1, or less capacitance on the node.
+least 1.66 pF (+14%), which means a larger scale for b1, or less capacitance on the node. b1 has since been
+resized (Ripple in the 20 MHz mode).
 
 **Drawing fixes.** A TopMetal1 strap that only touched a MIM plate's metal left 19 of 24 top plates open
 in Magic, and some PCell sizes keep TopMetal1 0.54 um inside the MIM, so Magic measured the plate short.
@@ -447,6 +448,23 @@ typical, slow_hot and fast_cold with seven other runs on the machine, and gives 
 stepping method and falls back to a transient one of about 7 minutes, and the next took about 5 more,
 so that corner stops at the bench's 20-minute cap.
 
+**Stability operating point at slow_cold, attempts.** The bench's operating point at slow_cold fails
+gmin and source stepping and falls back to a transient operating point, which is not a DC solution
+here: the 1 TH loop breaks and 1 TF injection capacitors hold each CMFB's sense gates near 0 V over
+that short transient, so the outputs sit at a rail (xb2_20m's sense node at 0.12 mV, its outputs at
+1.028 V, against about 0.77 V converged). The bias cell alone sends Newton to NaN from zero and stalls
+source stepping near 80 mV of supply, and vcm, fed by its high-impedance divider, reaches its value
+only below a gmin of about 1e-8 S, where gmin stepping stalls. The bench's nodeset on vbn (0.23 V, the
+typical value) lies below the start-up kick's release at slow_cold (0.28 to 0.30 V against a settled
+0.311 V), so it holds every cell in start-up. Each of the bench's bias domains alone converges at
+slow_cold in 13 to 18 s, but with all four in one matrix every step must converge in all of them at
+once. Tried without a cure: gminsteps=0 (source stepping stalls at 0.12% of supply), slow_cold values
+on the four main nodes of each cell (dynamic gmin still fails), nodesets on every bias-cell node (direct
+Newton still reaches NaN), nodedamping with itl1=500 (the bias cell alone converges, the deck does
+not), and a nodeset of all 3448 nodes from a converged slow_cold run (dynamic gmin completes in 154 s
+a sweep, about 18 minutes for seven, past the cap). The row stays open at slow_cold. Splitting the
+bias domains into separate operating points is the next step.
+
 **Buffer common-mode loop read through the wrong break.** The bench opened the buffer's loop with an
 inductor between its CMFB output and the trimmed gates. That took the gates' picofarad off the CMFB
 output and read -18 deg. With a series probe and a current probe (Tian's method, as for the OTA) the
@@ -498,6 +516,137 @@ instead of 0.25 ns cut the timepoints by 9%, and a 10 ns step cap by 2% more. re
 too small. None reaches the 6 minutes a run is aimed at, and the whole calibrate runs took 44 to 48
 minutes of CPU with eight runs on the machine against 29 to 30 with fewer. The benches keep the
 0.25 ns clock points, the 5 ns cap and reltol 1e-4.
+
+Ripple in the 20 MHz mode
+-------------------------
+
+Figures come from an AC probe deck of the filter with its bias and buffer, b1 extracted, every other block
+as schematic, no mismatch, and the 23 array lines held by DC sources at the code named. Ripple and edge are
+read with the calibrate bench's own measurements.
+
+**b1's excess capacitance made the ripple.** The probe gave 0.95 dB at typical (code 13), close to the
+whole-IP runs' 1.08 dB. Fitting each section's response from its node voltages showed biquad B at
+w0 0.931 and Q 3.29 against the predistorted 0.972 and 3.55, while biquad A and the first-order section
+sat within 1.3% of their targets. Taking the 140 fF that b1 carries over its target off its outputs
+(an ideal negative capacitor) brought the ripple to 0.25 dB and B to w0 0.975 and Q 3.44. With the same
+b1, an ideal buffer gave 0.45 dB and biquad B at its prototype gave 0.83 dB. The buffer's own response
+rises 0.9 dB from 1 to 18 MHz, because its output resistance drives Cx, whose current near w0 is
+nearly in antiphase. That is the Q error that biquad B's 8% predistortion takes out, and it is why
+B's C1 grows by 1/0.92. With an ideal buffer and B at its prototype the ripple is 0.21 dB, which is
+what the units' loss and lag leave.
+
+**b1 resized, node 2 of biquad B scaled to it.** b1's C1 only sets G_a G_f / C1, so a larger C1 can be
+balanced by G_f or, at node 2, by C2, Cx and G_d. b1's array is now 17.5% above its prototype value
+(cu 1.7186 pF), which lets group A give up the drawn node's 1152 fF of non-MIM part, and b1_node reads
+1708.6 against 1709.7 fF (-0.07%, typical, extracted). C2 and Cx shrink by 1/1.175, which keeps w0 and the
+zero, and the damping unit xub7 gets a 35.8 um degeneration, which gives it 0.851 of a unit's G
+(0.864 at slow_hot, 0.842 at fast_cold) and keeps Q. Every other unit keeps 26 um. A fix that left b1
+heavy and scaled only node 2 by b1's 9.6% read 0.17 dB in the 20 MHz mode, but b1's excess is a fixed
+capacitance, which is 8 times smaller in the 2.5 MHz mode, so that fix raised that mode's ripple from
+0.18 to 1.00 dB. The resized b1 keeps its ratio in every mode.
+
+===============  ====  ====================  ====================
+corner           code  ripple dB, before     ripple dB, after
+===============  ====  ====================  ====================
+typical          13    0.95 (edge -2.7%)     0.12 (edge +0.2%)
+slow_hot         1     0.95 (edge -1.4%)     0.43 (edge +2.1%)
+fast_cold        28    0.99 (edge -4.1%)     0.38 (edge -1.7%)
+===============  ====  ====================  ====================
+
+At typical, codes 12 and 14 give 0.12 and 0.13 dB. In the other modes at typical (code 13) the ripple reads
+0.40 dB at 10 MHz (0.34 before) and 0.37 dB at 2.5 MHz (0.18 before), and the edges move from -1.5 to
+-0.3% and from -0.4 to -0.4%. The rise at 2.5 MHz is not traced. The corners keep most of the ripple
+they had, because B's w0 moves +2.8% at slow_hot and -2.6% at fast_cold against typical, where the
+nodes' unequal device fractions and the damping unit's G spread act together (open, as device_fraction).
+The noise bench reads 659 uVrms at typical after the change (code 16, b1 extracted), against 669
+before. The power does not change, since no unit's current moved.
+
+Logic as digital primitives in the whole-IP transients
+-----------------------------------------------------
+
+Figures come from ngspice runs of decks that `signoff sim` wrote for the calibrate and tone benches,
+mismatch sample 1 unless an entry says otherwise, every block as schematic and b1 extracted.
+
+**Standard cells set the run time.** Of the whole-IP calibrate run's 2410 MOS, 1514 are the logic's
+standard cells, and more than half of the time steps fell inside the clock edges where the flops switch.
+The calibrate and tone benches now simulate the same synthesised netlist with one ngspice digital
+primitive a cell (scripts/logic_digital.py): a lookup table from the cell's Liberty function, or a
+flop with an active-low clear, with the cell's zero-load delay. Inputs switch at half the supply and
+carry the Liberty capacitance of the pins that they drive. Each output is a source at the supply behind
+the driving cell's resistance, taken from the slope of its Liberty delay table. The digital logic draws
+no supply current. The transistor cells alone draw 4.7 uW at typical with the clock running, 0.25% of
+the power row. The noise bench keeps the transistor cells, and the gate-level Icarus bench checks the
+netlist's function.
+
+**XSPICE lowers trtol.** With any XSPICE device in the circuit, ngspice sets trtol to 1 for the whole
+run. The decks set `xtrtol` to keep the default of 7, which is also what the tone bench needs.
+
+=====================================  ==========  ========  ===========  =========
+first 2 us of calibrate, typical       timepoints  rejected  iterations   CPU s
+=====================================  ==========  ========  ===========  =========
+transistor cells, reltol 1e-4          3407        685       12669        363
+digital cells, trtol 1                 2823        457       8761         103
+digital cells, trtol 7                 1938        276       6127         71
+digital cells, trtol 7, reltol 1e-3    1530        78        4233         48
+=====================================  ==========  ========  ===========  =========
+
+A whole calibrate run at typical (transient and four AC sweeps) took 12.6 minutes of CPU with trtol 1,
+7.5 with trtol 7 and 5.1 with reltol 1e-3 as well, against 29 to 30 for the transistor cells with few
+other runs on the machine. Code (13) and done (8.60 us) are those of the transistor cells in every case,
+and reltol 1e-3 moved done by 10 ps and no edge by more than 1e-4 %. The calibrate bench takes reltol
+1e-3. The tone bench keeps 1e-4, since its THD sits at -59 dBc. At typical it gives -0.890 dB,
+-58.78 dBc and 1.903 mW, against -0.89 dB, -58.7 dBc and 1.91 mW with the transistor cells, in about
+8 minutes of CPU.
+
+**AC operating points converge.** With the transistor cells both gmin methods always failed, so the
+bench went straight to source stepping, which failed in one mode at every corner and in every mode at
+slow_cold, where the transient fallback took over or ended in NaN. With the digital cells dynamic gmin
+stepping completes. At slow_hot sample 2, where source stepping and the transient fallback both failed,
+it took 9 s. The bench uses the default stepping again. It also failed to stop on those operating
+points, because ngspice still runs the sweep on a zero solution after one fails, and makes a new plot.
+Each sweep now ends the deck unless its lowest frequency shows a passband gain over 0.5.
+
+**Whole IP at the four corners.** `signoff sim` of the calibrate bench, four mismatch samples at each
+corner, eight runs at a time on the machine, about 6 minutes of wall time each. Every transient reached
+done and every AC operating point converged by dynamic gmin stepping. The tone bench ran once at each
+corner (nominal process).
+
+==============  ==========  =========  ======================  ==============  ============
+corner          done us     codes      edge 20 MHz (%)         edge 2.5 MHz    ripple dB
+==============  ==========  =========  ======================  ==============  ============
+typical         8.60        13 to 16   -2.2 to -3.7            -2.7 to -4.2    0.18 to 0.36
+slow_hot        9.20, 9.30  1 to 3     +0.2 to -1.9            -4.3 to -6.1    0.36 to 0.70
+slow_cold       8.70, 8.90  0 to 3     +6.4 to +9.1            +1.0 to +2.9    0.26 to 0.71
+fast_cold       8.50        29 to 31   -3.7 to -6.8            -0.7 to -3.9    0.18 to 0.56
+==============  ==========  =========  ======================  ==============  ============
+
+Attenuation at four times the edge is 62.2 to 64.5 dB in every mode. The edge error follows the
+process corner: ss reads high and ff low, and the 20 MHz mode most. The replica's ramp over G T V/C
+is 0.964 at slow_cold (replica_ramp), so the search takes the filter for slow and leaves too little
+capacitance, and in the 20 MHz mode the nodes' device capacitance, which the replica array does not
+carry, adds to it. The codes sit at the ends of the bank at the outer corners (0 at slow_cold, 31 at
+fast_cold), so the bank has no room left there. Neither is traced to a device yet.
+
+The tone runs give -0.89 / -1.20 / -0.79 / -0.73 dB at 1 MHz and -58.8 / -61.1 / -52.7 / -56.3 dBc
+at typical, slow_hot, slow_cold and fast_cold. The slow_hot gain misses the function row's -1 dB: the
+buffer alone loses 0.91 dB there (buffer_dc). The supply power reads 1.90 mW at typical, 1.79 at
+slow_hot, 0.96 at slow_cold and 2.29 at fast_cold. slow_cold's figure is about half the others and is
+not traced yet.
+
+**Drift.** `make drift` calibrates at one extreme of supply and temperature, holds the code and sweeps
+the four modes at the other (nominal process, bench/drift.sp).
+
+==========================================  ====  ==============================
+calibrated at, swept at                     code  edge 2.5 / 5 / 10 / 20 MHz (%)
+==========================================  ====  ==============================
+ss 1.08 V -40 C, 1.32 V 125 C               0     +5.6 / +6.1 / +7.3 / +11.2
+ss 1.32 V 125 C, 1.08 V -40 C               5     -6.1 / -5.5 / -4.2 / -0.8
+ff 1.08 V -40 C, 1.32 V 125 C               25    +0.2 / -2.5 / -3.9 / -5.4
+ff 1.32 V 125 C, 1.08 V -40 C               31    -7.3 / -7.7 / -8.5 / -10.0
+==========================================  ====  ==============================
+
+Two of the four exceed the plan's 8% drift budget. Both start from a code at an end of the bank, where
+the calibration already misses, so the drift stacks on that error.
 
 Logic
 -----

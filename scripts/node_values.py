@@ -14,10 +14,10 @@ UNIT = G / EDGE
 NOMINAL_CODE = (1 - FIXED_SHARE) * 31 / BANK_SHARE
 
 # Prototype capacitance per side in units of G/w_edge, and its predistortion. Biquad B's Q comes out
-# high on transistors (0.7 dB of peaking at 18 MHz in the 20 MHz mode at typical, 0.5 dB in the
-# 2.5 MHz mode), so its C1 grows and its C2 and Cx shrink by 8%, which keeps w0. The factor is the
-# one whose worst ripple over the four corners, each at its expected code, was least. Biquad A needs
-# none.
+# high on transistors, because the buffer's output resistance drives Cx, whose current near w0 is
+# nearly in antiphase, so the buffer's output rises 0.9 dB near 18 MHz in the 20 MHz mode. Its C1
+# grows and its C2 and Cx shrink by 8%, which keeps w0. The factor is the one whose worst ripple over
+# the four corners, each at its expected code, was least. Biquad A needs none.
 Q_B = 0.92
 PROTOTYPE = {"a1": (1.3650, 1.0), "a2": (1.0974, 1.0), "xa": (0.1992, 1.0),
              "b1": (1.0650, 1 / Q_B), "b2": (3.5527, Q_B), "xb": (0.4202, Q_B), "p1": (1.8934, 1.0)}
@@ -32,7 +32,16 @@ WIRING = {"a1": 63.1, "a2": 69.3, "b2": 143.5, "p1": 79.3}
 # Node b1 is drawn. Its non-MIM part per side at typical in fF, devices and extracted wiring together,
 # is b1_nonmim_ff of the b1_node bench (code 13, node 2's four units as its load). It moves a little
 # with group A's fixed capacitor, whose size changes the wiring, so it is read again after each change.
-DRAWN = {"b1": 1126.6}
+DRAWN = {"b1": 1152.3}
+
+# b1's array is drawn 17.5% above its prototype value, because its group A must give up the drawn node's
+# non-MIM part and still keep the bank's least bit. Node 2 of biquad B follows it: C2 and Cx shrink by the
+# same factor, which keeps w0 and the zero, and its damping unit (xub7) has the inverse of a unit's G
+# (rdeg 35.8 um), which keeps Q. b1's group A nets its non-MIM part out, so the factor holds in every mode.
+# DAMPING_G is that unit's G over a unit's, outputs held at vcm, at typical.
+B1_SCALE = 1.175
+FOLLOWS_B1 = ("b2", "xb")
+DAMPING_G = 0.8511
 
 # Group A's fixed MIM is kept at least as large as the bank's least bit. A node whose non-MIM part needs
 # more than that leaves is heavy by the rest, which the generated file states.
@@ -52,6 +61,10 @@ def values():
     table, heavy = {}, {}
     for name, (prototype, predistortion) in PROTOTYPE.items():
         cu = prototype * predistortion * UNIT * 1e12
+        if name == "b1":
+            cu *= B1_SCALE
+        if name in FOLLOWS_B1:
+            cu /= B1_SCALE
         if name in COUPLING.values():
             table[name] = {"cu": cu, "r": RESIDUE[name]}
             continue
@@ -73,6 +86,8 @@ def nodes_spice(table, heavy):
         share = 100 * extra / table[name]["cu"]
         lines.append(f"* {name}: group A's fixed MIM is at its floor, and the node is {extra * 1e3:.0f} fF "
                      f"({share:.1f}%) heavy a side.")
+    lines.append(f"* b1 at {B1_SCALE} of its prototype value, b2 and xb at its inverse, and the damping unit at "
+                 f"{DAMPING_G:.4f} of a unit's G.")
     for name, entry in table.items():
         words = [f"{key}_{name}={number:.4f}p" if key != "r" else f"r_{name}={number:.4f}"
                  for key, number in entry.items()]
@@ -94,5 +109,7 @@ if __name__ == "__main__":
     (folder / "nodes.spice").write_text(nodes_spice(table, heavy))
     for name, extra in heavy.items():
         print(f"{name}: {extra * 1e3:.0f} fF a side more than group A's fixed MIM can give up")
+    if abs(B1_SCALE * DAMPING_G - 1) > 0.002:
+        print(f"b2: the damping unit's G ({DAMPING_G:.4f}) does not match 1/{B1_SCALE}; set its rdeg again")
     cell = folder / "integrator_b1.spice"
     cell.write_text(integrator_b1(cell.read_text(), table["b1"]))

@@ -24,11 +24,14 @@ xb1 bup bun b2n b2p b1p b1n b1p b1n vcm vbn vbp vpc line22 line21 line20 line19 
 + line13 line12 line11 line10 line9 line8 line7 line6 line5 line4 line3 line2 line1 line0 vdd vss integrator_b1
 
 * biquad B, node 2: 4G v1 - G v2 on C2 = 3.5527, Cx = 0.4202 from the buffer
+* b1's array is 17.5% above its prototype value, so that its group A can give up the drawn node's wiring.
+* C2 and Cx shrink by the same factor (scripts/node_values.py), and the damping unit's longer degeneration
+* gives it 0.851 of a unit's G, so w0, Q and the zero hold in every mode.
 xub3 b1p b1n b2p b2n cfb2 vbp vpc vcm vbn vdd vss gm
 xub4 b1p b1n b2p b2n cfb2 vbp vpc vcm vbn vdd vss gm
 xub5 b1p b1n b2p b2n cfb2 vbp vpc vcm vbn vdd vss gm
 xub6 b1p b1n b2p b2n cfb2 vbp vpc vcm vbn vdd vss gm
-xub7 b2n b2p b2p b2n cfb2 vbp vpc vcm vbn vdd vss gm
+xub7 b2n b2p b2p b2n cfb2 vbp vpc vcm vbn vdd vss gm rdeg=35.8u
 xcmb2 b2p b2n vcm cfb2 vbn vdd vss cmfb
 xkb2 b2p b2n line4 line3 line2 line1 line0 line9 line8 line7 line6 line5 line14 line13 line12 line11 line10 line19 line18 line17 line16 line15 line20 line21 line22 vss cap_array cu={cu_b2} cfix={cfix_b2} r={r_b2}
 xkxb bup bun b2p b2n line4 line3 line2 line1 line0 line9 line8 line7 line6 line5 line14 line13 line12 line11 line10 line19 line18 line17 line16 line15 line20 line21 line22 vdd vss cx_array cu={cu_xb} r={r_xb}

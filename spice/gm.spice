@@ -1,15 +1,18 @@
 * Unit transconductor
-.subckt gm inp inn outp outn vcmfb vbp vpc vnc vbn vdd vss wsrc=168u wsink=96u wtrim=28u
+.subckt gm inp inn outp outn vcmfb vbp vpc vnc vbn vdd vss wsrc=168u wsink=96u wtrim=28u rdeg=26u
 
 * input pair
 xm1 dn inp sp vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xm2 dp inn sn vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * degeneration, G near 150 uS
-xr1 sp sn vss rppd w=1u l=26u b=0
+* Every unit keeps 26 um, b1's two drawn units too. Only the damping unit of biquad B's node 2 takes
+* another length, to set its G apart from a unit's.
+xr1 sp sn vss rppd w=1u l={rdeg} b=0
 
 * lead on the source-node pole
-xc1 sp sn cap_cmim w=5.6u l=5.6u
+* Its area follows 1/rdeg so that the zero stays on the pole.
+xc1 sp sn cap_cmim w=5.6u l={5.6u*26u/rdeg}
 
 * sinks
 xm3 sp vbn vss vss sg13_lv_nmos w={wsink} l=0.5u ng=8 ad={0.19u*wsink} as={0.2275u*wsink}

@@ -14,5 +14,5 @@ xcm sensep sensen vcm cfb vbn vdd vss cmfb
 
 * capacitor array
 xk outp outn line4 line3 line2 line1 line0 line9 line8 line7 line6 line5 line14 line13 line12 line11 line10
-+ line19 line18 line17 line16 line15 line20 line21 line22 vss cap_array cu=1.4627p cfix=0.9869p r=0.0096
++ line19 line18 line17 line16 line15 line20 line21 line22 vss cap_array cu=1.7186p cfix=1.1523p r=0.0096
 .ends integrator_b1
