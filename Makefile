@@ -118,6 +118,8 @@ REVIEW_LOGS := $(foreach bench,$(REVIEW_BENCHES),$(foreach corner,$(REVIEW_CORNE
 .PHONY: review-benches
 review-benches: $(REVIEW_LOGS)
 
+SIM_JOBS ?= 1
+
 # One signoff sim run into $(1)/$(2).log: bench $(3) of signoff/$(4).toml with the arguments $(5). The log
 # keeps signoff's summary, each run's figures and a note of any transient operating point, and a failed
 # run fails the recipe.
@@ -125,7 +127,7 @@ define bench_run
 $(1)/$(2).log: bench/$(3).sp signoff/$(4).toml $(wildcard spice/*.spice)
 	mkdir -p $(1)
 	rm -f $$@
-	signoff sim -j 1 --out $(1)/$(2) signoff/$(4).toml $(3) $(5) > $$@.part 2>&1 || { cat $$@.part; exit 1; }
+	signoff sim -j $(SIM_JOBS) --out $(1)/$(2) signoff/$(4).toml $(3) $(5) > $$@.part 2>&1 || { cat $$@.part; exit 1; }
 	logs=$$$$(ls $(1)/$(2)/spec/$(3)/*/run.log) || exit 1; \
 	  for log in $$$$logs; do \
 	    echo "$$$$log:" >> $$@.part; grep -E '^[a-z][a-z0-9_]* += ' $$$$log >> $$@.part; \

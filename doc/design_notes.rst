@@ -630,8 +630,10 @@ fast_cold), so the bank has no room left there. Neither is traced to a device ye
 The tone runs give -0.89 / -1.20 / -0.79 / -0.73 dB at 1 MHz and -58.8 / -61.1 / -52.7 / -56.3 dBc
 at typical, slow_hot, slow_cold and fast_cold. The slow_hot gain misses the function row's -1 dB: the
 buffer alone loses 0.91 dB there (buffer_dc). The supply power reads 1.90 mW at typical, 1.79 at
-slow_hot, 0.96 at slow_cold and 2.29 at fast_cold. slow_cold's figure is about half the others and is
-not traced yet.
+slow_hot, 0.96 at slow_cold and 2.29 at fast_cold. The reference holds gm, not current, so the current
+follows 1/(mu R^2), and mobility at -40 C is roughly twice its value at 125 C (T^-1.5), which puts
+slow_cold near half of slow_hot. fast_cold's lower rppd (bcs) and its 1.32 V supply explain about 1.5 of
+its 2.4 times slow_cold's figure; the rest is not traced.
 
 **Drift.** `make drift` calibrates at one extreme of supply and temperature, holds the code and sweeps
 the four modes at the other (nominal process, bench/drift.sp).
@@ -647,6 +649,14 @@ ff 1.32 V 125 C, 1.08 V -40 C               31    -7.3 / -7.7 / -8.5 / -10.0
 
 Two of the four exceed the plan's 8% drift budget. Both start from a code at an end of the bank, where
 the calibration already misses, so the drift stacks on that error.
+
+**Calibrate at the crossings.** `make crossings` (calibrate targets, four mismatch samples each). At ff
+1.08 V 125 C the codes are 26 to 28, done 8.60 to 10.30 us (three samples over the done row's 10 us),
+edge error -13.1 to -14.3% at 20 MHz and -7.4 to -8.7% at 2.5 MHz, ripple 0.70 to 0.86 dB. At ss
+1.32 V -40 C the codes are 3 to 6, done 8.50 us, edge error +4.1 to +6.3% at 20 MHz and -0.7 to +0.8% at
+2.5 MHz, ripple 0.41 to 0.97 dB. The ff hot case misses most, which points at the replica's ramp there
+(1.042, replica_ramp) and the nodes' device capacitance. `make mismatch` (30 samples at typical) was
+started but had not finished when this was written, so it gives no figure yet.
 
 Logic
 -----

@@ -202,8 +202,10 @@ rows.
      - A failed AC operating point left the previous mode's data, which was written under the new name.
      - serious for verification
      - Every deck checks that each analysis made a new plot, or that a transient reached its end, and stops
-       with an error otherwise. The AC operating points start from the logic's final state.
-     - bench/calibrate.sp and bench/tone.sp.
+       with an error otherwise. Since ngspice still sweeps on a failed operating point, each AC sweep must
+       also show a passband. The whole-IP benches simulate the logic as digital primitives, so the AC
+       operating points hold no flop state and converge by dynamic gmin stepping at every corner.
+     - bench/calibrate.sp (16 runs in CI) and bench/tone.sp.
    * - 21
      - With the reference merely swapped, one pair decides each search at 1.08 V, so no pair's offset changes
        sign.

@@ -5,7 +5,8 @@ direct-conversion receiver on IHP SG13G2. Two mode pins select a -3 dB edge of 2
 enable, a replica integrator, a StrongARM comparator and a 5-bit successive-approximation search trim the
 capacitor arrays of every integrator, so that the edge holds over process, supply (1.08 to 1.32 V) and
 temperature (-40 to 125 C). Every device is sg13_lv MOS, rppd or cap_cmim, and the calibration logic is
-SystemVerilog synthesised to the kit's standard cells, so the whole IP is simulated as transistors.
+SystemVerilog synthesised to the kit's standard cells. The whole-IP benches simulate every analog block as
+transistors and the synthesised logic as one ngspice digital primitive a cell (scripts/logic_digital.py).
 
 ```
  inp/inn ──►[ biquad A ]──►[ buffer ]──►[ biquad B ]──►[ first order ]──► outp/outn
@@ -27,39 +28,29 @@ plan.
 
 ## Results
 
-The revised IP calibrates at all four corners: with mismatch sample 1 at each, the whole-IP transient
-runs to done and the AC sweeps follow. A calibrate run takes 44 to 48 minutes of CPU with seven others
-on the machine, so CI caps that bench short and the calibrate rows stand open with the figures below.
-The AC operating point after the calibration still fails in one mode at every corner, which ends that
-run. signoff/pending lists every open row and part with its reason.
-
-Whole IP, run outside CI with the decks that `signoff sim` writes, b1 extracted and every other block as
-schematic, 1 Tohm shunt, before the buffer's Miller capacitors (doc/design_notes.rst, whole IP at the four
-corners). 'no op' marks the mode whose operating point failed; the modes after it did not run.
+The calibrate bench now runs in CI at all four corners with four mismatch samples each, and every run
+reaches done and sweeps all four modes. The tone bench runs once at each corner. Figures below come from
+`signoff sim` runs of those benches (b1 extracted, every other block as schematic); signoff/pending lists
+every open row and part with its reason.
 
 | Figure | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| done after en (us) | 8.60 | 9.30 | 8.90 | 8.50 |
-| code found | 13 | 1 | 0 | 28 |
-| edge error 20 MHz (%) | -4.9 | -3.1 | no op | -6.9 |
-| edge error 10 MHz (%) | -3.8 | no op | | -4.0 |
-| edge error 5 MHz (%) | no op | | | -2.4 |
-| edge error 2.5 MHz (%) | | | | no op |
-| ripple, 20 MHz mode (dB) | 1.08 | 1.02 | | 1.17 |
-| attenuation at four times the edge, 20 MHz mode (dB) | 62.4 | 61.0 | | 63.5 |
-| CPU time of the run (min) | 46 | 44 | 44 | 48 |
+| done after en (us) | 8.60 | 9.20 to 9.30 | 8.70 to 8.90 | 8.50 |
+| codes found, samples 1 to 4 | 13, 16, 14, 15 | 1, 3, 2, 2 | 0, 3, 0, 1 | 29, 31, 30, 31 |
+| edge error 20 MHz (%) | -2.2 to -3.7 | +0.2 to -1.9 | +6.4 to +9.1 | -3.7 to -6.8 |
+| edge error 10 MHz (%) | -2.6 to -4.1 | -3.0 to -4.9 | +2.8 to +5.0 | -2.0 to -5.2 |
+| edge error 5 MHz (%) | -2.7 to -4.2 | -4.0 to -5.8 | +1.6 to +3.6 | -1.1 to -4.3 |
+| edge error 2.5 MHz (%) | -2.7 to -4.2 | -4.3 to -6.1 | +1.0 to +2.9 | -0.7 to -3.9 |
+| ripple, 20 MHz mode (dB) | 0.18 to 0.36 | 0.36 to 0.70 | 0.26 to 0.71 | 0.18 to 0.56 |
+| attenuation at four times the edge, least mode (dB) | 62.4 | 62.4 | 62.3 | 62.5 |
+| tone gain at 1 MHz (dB) | -0.89 | -1.20 | -0.79 | -0.73 |
+| tone THD, 100 mVpp differential out (dBc) | -58.8 | -61.1 | -52.7 | -56.3 |
+| supply power (mW) | 1.90 | 1.79 | 0.96 | 2.29 |
 
-Tone bench, the whole IP calibrating and then passing 1 MHz in the 20 MHz mode, nominal process at each
-corner, with the buffer's Miller capacitors, run outside CI. At the slow corners the transient stopped with
-a timestep too small (doc/design_notes.rst).
-
-| Figure | typical | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|
-| done after en (us) | 8.60 | stopped at 7.66 us | stopped at 0.82 us | 8.50 |
-| gain at 1 MHz (dB) | -0.89 | | | -0.73 |
-| THD, 100 mVpp differential out (dBc) | -58.7 | | | -56.2 |
-| supply power (mW) | 1.91 | | | 2.30 |
-| CPU time of the run (min) | 32 | | | 36 |
+The logic as digital primitives draws no supply current; the transistor cells draw 4.7 uW at typical
+with the clock running. `make drift` (nominal process) calibrates at one extreme of supply and temperature
+and sweeps the modes at the other: the edges move by up to +11.2% (ss, calibrated at 1.08 V -40 C) and
+-10.0% (ff, calibrated at 1.32 V 125 C at code 31). doc/design_notes.rst has the tables behind these.
 
 Blocks, from `signoff sim` runs of the schematics with estimated wire loads, except the integrator row,
 which is the extracted b1. The crossings are ff at 1.08 V and 125 C, and ss at 1.32 V and -40 C, from
@@ -81,8 +72,8 @@ which is the extracted b1. The crossings are ff at 1.08 V and 125 C, and ss at 1
 | replica OTA common-mode loop, reset / ramp (deg) | 70.8 / 69.7 | 73.3 / 72.1 | | 67.9 / 66.7 | | | stability |
 | least CMFB phase margin, all loops (deg) | 60.4 | 64.1 | | 57.1 | | | stability |
 | buffer common-mode loop (deg) | 89.3 | 95.5 | | 81.7 | | | stability |
-| b1 CMFB phase margin, extracted (deg) | 76.3 | 77.0 | 81.9 | 74.7 | 73.3 | 81.2 | integrator |
-| input noise, 10 kHz to 20 MHz (uVrms) | 669 (b1 extracted) | | | | | | noise |
+| b1 CMFB phase margin, extracted (deg) | 78.9 | 79.1 | 83.7 | 77.7 | 73.3 | 81.2 | integrator |
+| input noise, 10 kHz to 20 MHz (uVrms) | 659 (b1 extracted) | | | | | | noise |
 | logic bench failures, checks, unknown outputs | 0, 17190, 0 | | | | | | logic |
 
 Blank cells were not run. The stability figures come from the bench with four bias cells and the
@@ -90,15 +81,15 @@ buffer's Miller capacitors; at slow_cold it stops at its cap. The buffer figures
 capacitors, the crossing figures before them. The startup figures at the crossings come from the bench's
 earlier form, which raised enable from an operating point of the disabled IP rather than after 4 us of
 power-down. The replica ramp and margin figures at the sign-off corners come from the runs before the
-replica's OTA was recompensated, and the crossing figures from after it. The logic's gate netlist passes
+replica's OTA was recompensated, and the crossing figures from after it. The b1 margins at the crossings are
+of b1 before it was resized. The logic's gate netlist passes
 the same bench with 17338 checks. integrator_b1 is DRC clean, matches its schematic in LVS, and its
 configuration ends SIGNOFF PASS, with the planted finger swap caught by LVS.
 
-Run times: a whole-IP calibrate run took 44 to 48 minutes of CPU with seven other runs on the machine
-and 29 to 30 with fewer, and a tone run 36 minutes at typical. A whole `.ci/run` on a clean clone of
-commit f248443 took 44 minutes on 8 cores (46 on 0e039e9) and ended SIGNOFF PASS for integrator_b1 and SIGNOFF OPEN for
-ottgmc: function_tt, power, startup and the three logic rows met, both planted faults caught, every other
-row listed in signoff/pending. The tone runs at typical and fast_cold (about 36 minutes each) set its length.
+Run times: a whole-IP calibrate run takes 5.1 minutes of CPU at typical (29 to 30 with the transistor
+cells before), about 6 minutes of wall time with eight runs on the machine, and a tone run about 8 to
+10 minutes. The whole `.ci/run` was not run on this commit; the last clean-clone run (f248443, with the
+transistor cells) took 44 minutes.
 
 ## Set-up and use
 
