@@ -26,22 +26,27 @@ class DigitalError(Exception):
 
 # Liberty
 
-def liberty_group(text, kind, name):
-    """Text inside the braces of the group `kind (name) {`, or None."""
-    match = re.search(rf"\b{kind}\s*\(\s*\"?{re.escape(name)}\"?\s*\)\s*{{", text)
-    if not match:
-        return None
+def group_end(text, start):
+    """Index just past the brace that closes the group whose body begins at start."""
     depth = 1
-    i = match.end()
+    i = start
     while depth:
         if i >= len(text):
-            raise DigitalError(f"unbalanced braces in {kind} {name}")
+            raise DigitalError("unbalanced braces in the Liberty")
         if text[i] == "{":
             depth += 1
         elif text[i] == "}":
             depth -= 1
         i += 1
-    return text[match.end():i - 1]
+    return i
+
+
+def liberty_group(text, kind, name):
+    """Text inside the braces of the group `kind (name) {`, or None."""
+    match = re.search(rf"\b{kind}\s*\(\s*\"?{re.escape(name)}\"?\s*\)\s*{{", text)
+    if not match:
+        return None
+    return text[match.end():group_end(text, match.end()) - 1]
 
 
 def top_groups(body, kind):
@@ -51,21 +56,12 @@ def top_groups(body, kind):
     i = 0
     pattern = re.compile(rf"\b{kind}\s*\(([^)]*)\)\s*{{")
     while i < len(body):
-        if depth == 0:
-            match = pattern.match(body, i)
-            if match:
-                start = match.end()
-                level = 1
-                j = start
-                while level:
-                    if body[j] == "{":
-                        level += 1
-                    elif body[j] == "}":
-                        level -= 1
-                    j += 1
-                groups.append((match.group(1).strip().strip('"'), body[start:j - 1]))
-                i = j
-                continue
+        match = pattern.match(body, i) if depth == 0 else None
+        if match:
+            end = group_end(body, match.end())
+            groups.append((match.group(1).strip().strip('"'), body[match.end():end - 1]))
+            i = end
+            continue
         if body[i] == "{":
             depth += 1
         elif body[i] == "}":

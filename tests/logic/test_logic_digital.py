@@ -92,3 +92,8 @@ def test_missing_cell_fails():
 def test_input_without_capacitance_fails():
     with pytest.raises(digital.DigitalError):
         digital.Cell("bad", 'pin (A) { direction : "input"; }')
+
+
+def test_unbalanced_group_fails():
+    with pytest.raises(digital.DigitalError):
+        digital.Cell("bad", 'pin (A) { direction : "input"; capacitance : 0.001;')
