@@ -180,29 +180,19 @@ def parse_function(text):
             return lambda env, pin=token: env[pin]
         raise DigitalError(f"cannot read function {text!r}")
 
-    def xor():
-        left = primary()
-        while peek() == "^":
-            take()
-            right = primary()
-            left = lambda env, a=left, b=right: a(env) != b(env)
-        return left
+    def chain(operand, symbol, combine):
+        def parse():
+            left = operand()
+            while peek() == symbol:
+                take()
+                right = operand()
+                left = lambda env, a=left, b=right: combine(a(env), b(env))
+            return left
+        return parse
 
-    def both():
-        left = xor()
-        while peek() == "*":
-            take()
-            right = xor()
-            left = lambda env, a=left, b=right: a(env) and b(env)
-        return left
-
-    def either():
-        left = both()
-        while peek() == "+":
-            take()
-            right = both()
-            left = lambda env, a=left, b=right: a(env) or b(env)
-        return left
+    xor = chain(primary, "^", lambda a, b: a != b)
+    both = chain(xor, "*", lambda a, b: a and b)
+    either = chain(both, "+", lambda a, b: a or b)
 
     tree = either()
     if position != len(tokens):
