@@ -465,6 +465,14 @@ not), and a nodeset of all 3448 nodes from a converged slow_cold run (dynamic gm
 a sweep, about 18 minutes for seven, past the cap). The row stays open at slow_cold. Splitting the
 bias domains into separate operating points is the next step.
 
+**Stability after b1's resize.** In the clean-clone CI run of f3a1d10 every sweep's operating point,
+slow_cold's too, converged by dynamic gmin stepping with no transient fallback, and the bench finished
+at every corner. What changed slow_cold's convergence is not traced; the circuit change since the
+failing runs is b1's resize and node 2 of biquad B scaled to it. The least margin is b2_20m's at every
+corner, 57.3, 60.9, 62.1 and 54.1 deg at typical, slow_hot, slow_cold and fast_cold, about 3 deg below
+its figures before, because node 2's capacitance shrank by 1/1.175 and its common-mode loop crosses
+higher. fast_cold's 54.1 deg is above the row's 45 but below the plan's 60.
+
 **Buffer common-mode loop read through the wrong break.** The bench opened the buffer's loop with an
 inductor between its CMFB output and the trimmed gates. That took the gates' picofarad off the CMFB
 output and read -18 deg. With a series probe and a current probe (Tian's method, as for the OTA) the

@@ -69,15 +69,15 @@ which is the extracted b1. The crossings are ff at 1.08 V and 125 C, and ss at 1
 | comparator gm low / high | 0.96 | 0.94 | 0.93 | 0.98 | 0.96 | 0.97 | comparator_offset |
 | comparator resolve, 1 mV (ns) | 9.1 | 16.5 | 20.7 | 5.5 | 12.2 | 9.2 | comparator_offset |
 | replica ramp over G T V/C, code 16 | 1.020 | 1.035 | 0.964 | 1.011 | 1.042 | 0.989 | replica_ramp |
-| replica OTA common-mode loop, reset / ramp (deg) | 70.8 / 69.7 | 73.3 / 72.1 | | 67.9 / 66.7 | | | stability |
-| least CMFB phase margin, all loops (deg) | 60.4 | 64.1 | | 57.1 | | | stability |
-| buffer common-mode loop (deg) | 89.3 | 95.5 | | 81.7 | | | stability |
+| replica OTA common-mode loop, reset / ramp (deg) | 70.8 / 69.7 | 73.3 / 72.1 | 71.7 / 70.6 | 67.9 / 66.7 | | | stability |
+| least CMFB phase margin, all loops (deg) | 57.3 | 60.9 | 62.1 | 54.1 | | | stability |
+| buffer common-mode loop (deg) | 90.1 | 96.2 | 90.2 | 82.5 | | | stability |
 | b1 CMFB phase margin, extracted (deg) | 78.9 | 79.1 | 83.7 | 77.7 | 73.3 | 81.2 | integrator |
 | input noise, 10 kHz to 20 MHz (uVrms) | 659 (b1 extracted) | | | | | | noise |
 | logic bench failures, checks, unknown outputs | 0, 17190, 0 | | | | | | logic |
 
-Blank cells were not run. The stability figures come from the bench with four bias cells and the
-buffer's Miller capacitors; at slow_cold it stops at its cap. The buffer figures are with its Miller
+Blank cells were not run. The stability figures come from the clean-clone CI run of f3a1d10 (four bias
+cells, the buffer's Miller capacitors, b1 resized). The buffer figures are with its Miller
 capacitors, the crossing figures before them. The startup figures at the crossings come from the bench's
 earlier form, which raised enable from an operating point of the disabled IP rather than after 4 us of
 power-down. The replica ramp and margin figures at the sign-off corners come from the runs before the
