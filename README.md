@@ -88,8 +88,11 @@ configuration ends SIGNOFF PASS, with the planted finger swap caught by LVS.
 
 Run times: a whole-IP calibrate run takes 5.1 minutes of CPU at typical (29 to 30 with the transistor
 cells before), about 6 minutes of wall time with eight runs on the machine, and a tone run about 8 to
-10 minutes. The whole `.ci/run` was not run on this commit; the last clean-clone run (f248443, with the
-transistor cells) took 44 minutes.
+10 minutes. A whole `.ci/run` on a clean clone of commit 5d36c3f took 32 minutes on 8 cores (29 on
+f3a1d10, which failed only on the stability row that had become met) and ended SIGNOFF PASS for
+integrator_b1 and SIGNOFF OPEN for ottgmc: 16 of 26 rows met, among them every calibrate row except
+edge_20m and ripple_20m, thd_20m, stability and startup at every corner, both planted faults caught,
+and every other row listed in signoff/pending.
 
 ## Set-up and use
 
