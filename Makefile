@@ -191,3 +191,13 @@ $(foreach run,$(DRIFT_RUNS),$(eval $(call bench_run,$(DRIFT),drift-$(run),drift,
 mismatch: $(VENV) logic layout
 	signoff sim -j 8 --out $(BUILD)/mismatch signoff/ottgmc.toml calibrate --corner typical --samples 30 \
 	  > $(BUILD)/mismatch.log 2>&1; status=$$?; cat $(BUILD)/mismatch.log; exit $$status
+
+# Ideal codes: both modes at six forced codes, each corner without mismatch
+CODES := $(BUILD)/codes
+CODES_CORNERS := typical slow_hot slow_cold fast_cold fast_hot fast_hot_low
+
+.PHONY: codes
+codes: $(foreach corner,$(CODES_CORNERS),$(CODES)/codes-$(corner).log)
+$(foreach corner,$(CODES_CORNERS),$(CODES)/codes-$(corner).log): | logic layout
+
+$(foreach corner,$(CODES_CORNERS),$(eval $(call bench_run,$(CODES),codes-$(corner),codes,ottgmc,--corner $(corner) --samples 0)))

@@ -62,14 +62,14 @@ vhgn ogn cmc 0
 
 .control
 * saturation margins (Vds - Vdsat) of the input devices and of the OTA's devices in lane 16
-save all @n.x16.xrep.xunit.xm1.nsg13_lv_nmos[vsat] @n.x16.xrep.xunit.xm2.nsg13_lv_nmos[vsat]
+save all @n.x16.xrep.xunit1.xm1.nsg13_lv_nmos[vsat] @n.x16.xrep.xunit1.xm2.nsg13_lv_nmos[vsat]
 + @n.x16.xrep.xota.xm1.nsg13_lv_nmos[vsat] @n.x16.xrep.xota.xm2.nsg13_lv_nmos[vsat]
 + @n.x16.xrep.xota.xm3.nsg13_lv_nmos[vsat] @n.x16.xrep.xota.xm4.nsg13_lv_pmos[vsat]
 + @n.x16.xrep.xota.xm5.nsg13_lv_pmos[vsat] @n.x16.xrep.xota.xm6.nsg13_lv_pmos[vsat]
 + @n.x16.xrep.xota.xm7.nsg13_lv_pmos[vsat] @n.x16.xrep.xota.xm8.nsg13_lv_nmos[vsat]
 + @n.x16.xrep.xota.xm9.nsg13_lv_nmos[vsat]
-+ @n.x16.xrep.xunit.xm9.nsg13_lv_nmos[vsat] @n.x16.xrep.xunit.xm10.nsg13_lv_nmos[vsat]
-+ @n.x16.xrep.xunit.xm3.nsg13_lv_nmos[vsat] @n.x16.xrep.xunit.xm4.nsg13_lv_nmos[vsat]
++ @n.x16.xrep.xunit1.xm9.nsg13_lv_nmos[vsat] @n.x16.xrep.xunit1.xm10.nsg13_lv_nmos[vsat]
++ @n.x16.xrep.xunit1.xm3.nsg13_lv_nmos[vsat] @n.x16.xrep.xunit1.xm4.nsg13_lv_nmos[vsat]
 
 op
 strcmp fresh "$curplot" "op1"
@@ -78,8 +78,7 @@ if $fresh ne 0
   quit
 end
 let vcm_mv = v(vcm)*1e3
-let vnc_shift_mv = (v(x16.xrep.vnc) - v(vcm))*1e3
-print vcm_mv vnc_shift_mv
+print vcm_mv
 
 * array capacitance and a filter unit's G
 set before = "$curplot"
@@ -118,9 +117,9 @@ let d0 = v(x0.outp) - v(x0.outn)
 let dmid = v(xmid.outp) - v(xmid.outn)
 let d16 = v(x16.outp) - v(x16.outn)
 let d31 = v(x31.outp) - v(x31.outn)
-let in16 = v(x16.xrep.ui) - v(x16.xrep.uj)
+let in16 = v(x16.xrep.tapp) - v(x16.xrep.tapn)
 meas tran vin_16 avg in16 from=1.01u to=1.09u
-let insmall = v(xsmall.xrep.ui) - v(xsmall.xrep.uj)
+let insmall = v(xsmall.xrep.tapp) - v(xsmall.xrep.tapn)
 meas tran vin_small avg insmall from=1.01u to=1.09u
 let dsmall = v(xsmall.outp) - v(xsmall.outn)
 meas tran held_small find dsmall at=1.14u
@@ -153,12 +152,12 @@ let vin_mv = vin_16*1e3
 print ratio_0 ratio_mid ratio_16 ratio_31 ratio_small large_over_small ramp16_mv swap_sum_mv settle16_mv last10ns_uv reset16_uv vin_mv ota_cm_mv
 
 * margins: input devices over the ramp, OTA devices at the decision
-meas tran in_rise_margin min @n.x16.xrep.xunit.xm1.nsg13_lv_nmos[vsat] from=1.005u to=1.099u
-meas tran in_fall_margin min @n.x16.xrep.xunit.xm2.nsg13_lv_nmos[vsat] from=1.005u to=1.099u
-meas tran cas_rise_margin min @n.x16.xrep.xunit.xm9.nsg13_lv_nmos[vsat] from=1.005u to=1.099u
-meas tran cas_fall_margin min @n.x16.xrep.xunit.xm10.nsg13_lv_nmos[vsat] from=1.005u to=1.099u
-meas tran sink_rise_margin min @n.x16.xrep.xunit.xm3.nsg13_lv_nmos[vsat] from=1.005u to=1.099u
-meas tran sink_fall_margin min @n.x16.xrep.xunit.xm4.nsg13_lv_nmos[vsat] from=1.005u to=1.099u
+meas tran in_rise_margin min @n.x16.xrep.xunit1.xm1.nsg13_lv_nmos[vsat] from=1.005u to=1.099u
+meas tran in_fall_margin min @n.x16.xrep.xunit1.xm2.nsg13_lv_nmos[vsat] from=1.005u to=1.099u
+meas tran cas_rise_margin min @n.x16.xrep.xunit1.xm9.nsg13_lv_nmos[vsat] from=1.005u to=1.099u
+meas tran cas_fall_margin min @n.x16.xrep.xunit1.xm10.nsg13_lv_nmos[vsat] from=1.005u to=1.099u
+meas tran sink_rise_margin min @n.x16.xrep.xunit1.xm3.nsg13_lv_nmos[vsat] from=1.005u to=1.099u
+meas tran sink_fall_margin min @n.x16.xrep.xunit1.xm4.nsg13_lv_nmos[vsat] from=1.005u to=1.099u
 meas tran ota_in_p find @n.x16.xrep.xota.xm1.nsg13_lv_nmos[vsat] at=1.14u
 meas tran ota_in_n find @n.x16.xrep.xota.xm2.nsg13_lv_nmos[vsat] at=1.14u
 meas tran ota_tail find @n.x16.xrep.xota.xm3.nsg13_lv_nmos[vsat] at=1.14u

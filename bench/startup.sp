@@ -16,6 +16,9 @@ xfilter vcm vcm outp outn vcm vbn vbp vpc 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hi
 coutp outp 0 0.2p
 coutn outn 0 0.2p
 
+* the replica powered down, as before the logic's release; its units' cascode gates load vcm
+xreplica vcm vcm 0 0 0 vdd rop ron rop ron rup run rup run 0 0 0 0 0 0 0 vcm vbn vbp vpc vdd 0 replica
+
 .control
 save vbn vcm vbp vpc bias_ok vdd
 

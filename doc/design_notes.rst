@@ -666,6 +666,96 @@ edge error -13.1 to -14.3% at 20 MHz and -7.4 to -8.7% at 2.5 MHz, ripple 0.70 t
 (1.042, replica_ramp) and the nodes' device capacitance. `make mismatch` (30 samples at typical) was
 started but had not finished when this was written, so it gives no figure yet.
 
+Calibration with fast transistors at 125 C
+------------------------------------------
+
+The project's configuration holds two corners of its own, fast_hot (ff, 1.32 V, 125 C) and fast_hot_low
+(ff, 1.08 V, 125 C), both with bcs passives, and calibrate rows there for the edge in every mode, done and
+the 20 MHz ripple, four mismatch samples each. Figures come from `signoff sim` runs of the calibrate bench
+(b1 extracted, every other block as schematic), with four mismatch samples unless a line says "nominal".
+
+**The search ended at the top of the bank.** Before the change both corners missed in every mode.
+
+==============  ========  ==========  ==============================================  ============
+corner          codes     done us     edge 20 / 10 / 5 / 2.5 MHz (%)                  ripple dB
+==============  ========  ==========  ==============================================  ============
+fast_hot        30, 31    8.6 to 9.1  -12.0..-13.4 / -10.7..-12.2 / -9.4..-10.9 /     0.74 to 0.94
+                                      -6.6..-8.2
+fast_hot_low    26 to 28  8.6 to 10.3 -13.1..-14.3 / -11.6..-12.9 / -10.1..-11.6 /    0.70 to 0.86
+                                      -7.4..-8.7
+==============  ========  ==========  ==============================================  ============
+
+The codes bench (forced codes, nominal) puts the 2.5 MHz mode's ideal code at 25.2 at fast_hot and 21.8
+at fast_hot_low, and the 20 MHz mode's at 21.3 and 17.6, so the replica asked for five to six codes more
+than the mode it is scaled to. Two devices caused it. The filter's input pairs sit 5 to 12 mV in triode
+under their cascodes on vcm, deepest at 125 C, while the replica's single unit had its cascodes on a
+raised line and its pair saturated, so it had 4.4 to 7.0% more small-signal G than a filter unit. The
+same unit took the whole 0.2546 V tap voltage, which steers 37 to 82% of its sink current, so its
+compression followed the constant-gm current from 0.930 to 0.989 of small signal. Both errors are
+largest at fast transistors and 125 C. The 20 MHz mode then lost 5.5 to 6.8% more, because its nodes'
+device capacitance stays put while cap_cmim falls to 0.9 of nominal at bcs.
+
+**Attempt 1: the replica's transconductor made of filter units (nominal).** Four units exactly like the
+filter's, on the filter's bias lines and its cascode gates on vcm, sit in parallel behind a 1/4 rppd
+attenuator. The attenuator is the middle section of the reference divider, split 3:2:3 between the 2/pi
+taps, so its ratio is exact and the tap switches carry no current. Each unit sees 64 mV, close to a
+filter unit's in-band swing, and its input pair sits 34 to 39 mV in triode during the ramp, as the
+filter's does at that swing. replica_ramp gives a ramp over G T V/C of 0.967 to 0.978 at five corners
+(0.964 to 1.042 before) and large over small signal of 0.986 to 0.995. The codes came out at 13, 1, 2,
+30, 28 and 24 at typical, slow_hot, slow_cold, fast_cold, fast_hot and fast_hot_low. Every 2.5 MHz edge
+then sat within -3.8 to +0.2%, but the 20 MHz mode read -9.2% at both fast 125 C corners and +6.2% at
+slow_cold, which is the device capacitance's mode split.
+
+**Attempt 2: a device share in the replica array (nominal).** Capacitance across the feedback that
+behaves like the nodes' device capacitance splits that error between the modes (device dummies to a
+supply do nothing in a Miller integrator). The share is NMOS gate-to-drain and gate-to-source overlap,
+with the gate on the virtual ground and drain and source on the OTA output, 30% of the array at the
+nominal code (3.5 mm of width a side). Over the six corners its capacitance moves 0.95 to 1.05 of
+typical while cap_cmim moves 0.90 to 1.10. It moved both 125 C fast corners by about +2.5% and the slow
+corners by about -4.5%, giving 20 MHz edges of -6.7% (fast_hot) and -7.8% (fast_hot_low) and a 2.5 MHz
+edge of -6.9% at slow_hot. A 20 or 40% share fitted worse over the six corners in a calculation from
+replica_ramp's charge and the codes bench.
+
+**Attempt 3: the array sized to centre the corners (mismatch).** With the array 1.5% larger than the mean
+shortfall asks, the four samples read 2 to 3% lower than the nominal runs at every corner: 20 MHz
+-6.8 to -8.1% at fast_hot_low and 2.5 MHz -6.5 to -8.2% at slow_hot, each missing in one sample, with
+-1.2 to -2.7% at typical. The array was made another 2.8% larger, which centres every mode over the six
+corners with mismatch (4.3% above the mean shortfall in all).
+
+**Attempt 4: the array centred over the six corners (mismatch).** Every mode now holds +-8% at every
+corner, with 5.5% as the largest error.
+
+==============  ========  ==========  ==============================================  ============
+corner          codes     done us     edge 20 / 10 / 5 / 2.5 MHz (%)                  ripple dB
+==============  ========  ==========  ==============================================  ============
+typical         11 to 13  8.6, 8.7    +0.6..+2.2 / +0.1..+1.8 / +0.1..+1.9 /          0.13 to 0.37
+                                      +0.1..+1.9
+slow_hot        1, 2      9.5 to 9.7  -0.5..+0.5 / -2.6..-3.6 / -3.5..-4.5 /          0.36 to 0.68
+                                      -3.7..-4.8
+slow_cold       2 to 4    9.1 to 9.4  +3.0..+4.1 / -0.6..+0.5 / -0.6..-2.0 /          0.25 to 0.70
+                                      -1.2..-2.7
+fast_cold       24 to 27  8.5         +0.9..+1.5 / +2.8..+3.4 / +3.9..+4.5 /          0.14 to 0.64
+                                      +4.4..+5.0
+fast_hot        23 to 25  8.6 to 9.3  -4.1..-4.7 / -2.6..-3.2 / -1.1..-1.9 /          0.71 to 0.88
+                                      +1.0..+1.7
+fast_hot_low    20, 21    8.6 to 10.4 -4.0..-5.5 / -2.3..-3.8 / -0.7..-2.3 /          0.66 to 0.79
+                                      +0.6..+2.2
+==============  ========  ==========  ==============================================  ============
+
+The 20 MHz ripple at both fast 125 C corners is about what it was before the change (0.70 to 0.94 dB at
+codes 26 to 31), so the calibration does not set it. These runs did not trace it to a device (open).
+
+The mode split itself (20 against 2.5 MHz at one code, 4 to 6%) remains, and the overlap share tracks
+the nodes' device capacitance only to about 1.5%, because overlap falls 5% at slow transistors and 125 C
+where the nodes' junctions do not.
+
+**done and start-up moved with vcm's load.** The four units' cascode gates now sit on vcm, about 6 pF
+more on a line that the bias's divider charges slowly, so bias_ok rises later and done comes 0.1 to
+0.5 us later (9.5 to 9.7 us at slow_hot, against 9.2 to 9.3 before). The startup bench now carries the
+powered-down replica as a load: 2.74 us at slow_cold and 2.38 us at slow_hot against 2.38 and 2.12 before,
+under the row's 3 us. At fast_hot_low done reaches 10.4 us in one sample of four, as it did before the
+change (10.3 us), because the logic still waits 40 cycles after bias_ok (design review, finding 46).
+
 Logic
 -----
 

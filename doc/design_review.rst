@@ -224,8 +224,10 @@ rows.
    * - 23
      - The replica's rising input device loses 127 mV of Vds under a cascode on vcm.
      - serious
-     - The replica's NMOS cascode gates sit about 80 mV above vcm on their own line.
-     - bench/replica_ramp.sp, input devices' Vds margin.
+     - First the replica's cascode gates sat on a raised line of their own. That left the replica 4.4 to 7.0%
+       above a filter unit's G (finding 34), so the replica is now four filter units on the filter's own
+       cascode line, each at a quarter of the swing.
+     - bench/replica_ramp.sp, input devices' Vds margin and ramp over G·T·V/C.
    * - 24
      - The NMOS window edge left out the gate swing, so sinks went 6 to 10 mV into triode at mid-window.
      - serious
@@ -273,3 +275,42 @@ rows.
      - minor
      - Budget of 540 uVrms. If the row fails, the pair and sinks are made quieter at the same G.
      - noise_20m at typical.
+
+Third review, after the corner work
+-----------------------------------
+
+The corner work was probed with a code sweep of the whole IP at six conditions, a traced calibration at
+slow_cold and replica_ramp copies. The rows below are the findings that the rebuilt replica answers. The
+others stay open in the project's list of open items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 33
+     - The replica's single unit takes the whole 0.2546 V, so its G compresses to 0.930 to 0.989 of small
+       signal, following the constant-gm current.
+     - serious
+     - Four filter units in parallel behind a 1/4 rppd attenuator, the middle section of the reference
+       divider split 3:2:3. Large over small signal is now 0.986 to 0.995.
+     - bench/replica_ramp.sp at five corners. calibrate at six corners.
+   * - 34
+     - The filter's input pairs sit in triode under cascodes on vcm, the replica's did not, so the replica
+       had 4.4 to 7.0% more G.
+     - serious
+     - The replica's units sit on the filter's cascode line and see a filter unit's swing, so their G is a
+       filter unit's in whatever region the pair is. The ramp over G·T·V/C is 0.967 to 0.978.
+     - bench/replica_ramp.sp. calibrate at fast_hot and fast_hot_low.
+   * - 35, 45
+     - The 20 and 2.5 MHz modes split by 4 to 6% at the outer corners, from device capacitance that does
+       not follow cap_cmim, and dummies to a supply do nothing in a Miller replica.
+     - serious
+     - A floating device share across the replica's feedback, NMOS overlap with the gate on the virtual
+       ground, 30% of the array, splits the error between the modes. The split itself is not reduced.
+     - bench/codes.sp (ideal codes of both modes). calibrate in every mode at six corners.
+

@@ -1,0 +1,57 @@
+"""Ideal trim code from the edge error at a few forced codes."""
+
+import numpy as np
+
+from .data import DataError
+
+
+class OutsideBank(Exception):
+    """The error does not cross zero over the swept codes."""
+
+    def __init__(self, side, bound):
+        super().__init__(f"{side} {bound:g}")
+        self.side = side
+        self.bound = bound
+
+
+def ideal_code(codes, errors):
+    """Code at which the error crosses zero, interpolated linearly between the two codes either side.
+
+    Raises OutsideBank, naming the side, when the error keeps one sign over the swept codes.
+    """
+    try:
+        codes = np.asarray(codes, dtype=float)
+        errors = np.asarray(errors, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise DataError(f"codes and errors must be numbers ({error})") from error
+    if codes.ndim != 1 or codes.shape != errors.shape:
+        raise DataError(f"codes and errors must be 1-D of one length, not {codes.shape} and {errors.shape}")
+    if codes.size < 2:
+        raise DataError(f"{codes.size} codes, at least 2 needed")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(errors))):
+        raise DataError("non-finite code or error")
+
+    # ascending codes
+    order = np.argsort(codes, kind="stable")
+    codes, errors = codes[order], errors[order]
+    if np.any(np.diff(codes) == 0):
+        raise DataError(f"code {codes[np.flatnonzero(np.diff(codes) == 0)[0]]:g} appears twice")
+
+    # crossings at a code or between two
+    crossings = set(codes[errors == 0])
+    for i in np.flatnonzero(errors[:-1] * errors[1:] < 0):
+        fraction = errors[i] / (errors[i] - errors[i + 1])
+        crossings.add(codes[i] + fraction * (codes[i + 1] - codes[i]))
+    if len(crossings) > 1:
+        found = ", ".join(f"{code:.4g}" for code in sorted(crossings))
+        raise DataError(f"the error crosses zero more than once, at codes {found}")
+    if crossings:
+        return float(crossings.pop())
+
+    # no crossing, so the trend says which side of the bank
+    steps = np.diff(errors)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise DataError("the error neither crosses zero nor moves one way with the code")
+    if np.sign(errors[0]) == np.sign(steps[0]):
+        raise OutsideBank("below", codes[0])
+    raise OutsideBank("above", codes[-1])

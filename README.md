@@ -12,8 +12,8 @@ transistors and the synthesised logic as one ngspice digital primitive a cell (s
  inp/inn ──►[ biquad A ]──►[ buffer ]──►[ biquad B ]──►[ first order ]──► outp/outn
               a1   a2  cxa                b1   b2  cxb      p1
                   ▲ 23 array lines, shared by every array ▲
- refp/refn ──►[ 2:7:2 divider ]──►[ replica gm + array ]──►[ StrongARM ]──► dec
-                                       ▲ rst, int, code              │
+ refp/refn ──►[ 2:7:2 divider, 1/4 taps ]──►[ 4 gm units, OTA, array ]──►[ StrongARM ]──► dec
+                                                ▲ rst, int, code           │
  clk, en, mode[1:0], trim_ovr, trim_in[4:0] ──►[ ottgmc_cal ]──► done, code[4:0]
  bias: constant-gm reference with start-up and bias_ok, vcm generator ──► every block
 ```
@@ -25,6 +25,12 @@ of the two biquads (`cx_array`) float between the section input and node 2 on PM
 sit on the input side. Node 1 of biquad B is the leaf cell `integrator_b1`, drawn by scripts/layout_b1.py,
 and the filter benches simulate its extracted netlist. doc/ holds the design notes and the review of the
 plan.
+
+The replica is a Miller integrator. Its transconductor is four filter units on the filter's own bias and
+cascode lines, in parallel behind a 1/4 attenuator that the reference divider's middle section forms, so
+its G is a filter unit's and each unit sees a filter unit's swing. Its feedback array carries a floating
+share of NMOS overlap capacitance, 30% at the nominal code, which behaves like the nodes' device
+capacitance and splits the 20 and 2.5 MHz modes' corner error between them.
 
 ## Results
 
