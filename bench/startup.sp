@@ -5,7 +5,9 @@
 vsup vdd 0 pwl(0 0 0.2u 0 1.2u {vdd})
 * Both cases run in one transient. An operating point of the powered IP with enable low took longer than
 * the bench's time-out under load, since ngspice found it only through its transient fallback.
-ven enr 0 pwl(0 0 0.2u 0 1.2u {vdd} 8u {vdd} 8.001u 0 12u 0 12.001u {vdd})
+* Each enable edge has a point every 0.25 ns, so it carries breakpoints and the step stays short there.
+ven enr 0 pwl(0 0 0.2u 0 1.2u {vdd} 8u {vdd} 8.00025u {0.75*vdd} 8.0005u {0.5*vdd} 8.00075u {0.25*vdd} 8.001u 0
++ 12u 0 12.00025u {0.25*vdd} 12.0005u {0.5*vdd} 12.00075u {0.75*vdd} 12.001u {vdd})
 ren enr en 50
 
 xbias en vbn vbp vpc vcm bias_ok vdd 0 bias

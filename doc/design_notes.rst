@@ -756,6 +756,19 @@ powered-down replica as a load: 2.74 us at slow_cold and 2.38 us at slow_hot aga
 under the row's 3 us. At fast_hot_low done reaches 10.4 us in one sample of four, as it did before the
 change (10.3 us), because the logic still waits 40 cycles after bias_ok (design review, finding 46).
 
+**Startup stopped at an enable edge.** With the replica added as a load, the startup bench at fast_cold
+stopped with a timestep too small at the enable edge at 12 us (clean-clone CI run of the change). Its
+enable edges were plain 1 ns ramps. They now carry a point every 0.25 ns, as the whole-IP benches' pins
+do, and the bench gives 2.01 us there. At fast_hot_low vcm settles last (3.52 us to 2%, where vbn takes
+2.68, vbp 2.83 and vpc 2.98 us), behind the divider that charges the cascode gates of 17 units.
+
+**Stability at slow_cold with the rebuilt replica.** In the same CI run the stability bench's operating
+point at slow_cold failed dynamic gmin, true gmin and source stepping in every sweep, and each transient
+fallback took 4 to 5 minutes, so the bench ran into its cap. Each replica lane now holds four units, an
+88-segment divider and the overlap share. Three attempts on the generated deck did not converge: a 1 Tohm
+shunt on every node, the four bias nodesets removed, and both. The other five corners converge by
+dynamic gmin and give 54.1 to 60.9 deg (open).
+
 Logic
 -----
 
