@@ -34,29 +34,38 @@ capacitance and splits the 20 and 2.5 MHz modes' corner error between them.
 
 ## Results
 
-The calibrate bench now runs in CI at all four corners with four mismatch samples each, and every run
-reaches done and sweeps all four modes. The tone bench runs once at each corner. Figures below come from
-`signoff sim` runs of those benches (b1 extracted, every other block as schematic); signoff/pending lists
-every open row and part with its reason.
+The calibrate bench runs in CI at the four locked corners and at two of the project's own, fast_hot
+(ff, 1.32 V, 125 C) and fast_hot_low (ff, 1.08 V, 125 C), both with bcs passives, with four mismatch
+samples each. Every run reaches done and sweeps all four modes. The tone bench runs once at each corner.
+Figures below come from the clean-clone CI run of commit 2da08a2 (b1 extracted, every other block as
+schematic); signoff/pending lists every open row and part with its reason.
 
-| Figure | typical | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|
-| done after en (us) | 8.60 | 9.20 to 9.30 | 8.70 to 8.90 | 8.50 |
-| codes found, samples 1 to 4 | 13, 16, 14, 15 | 1, 3, 2, 2 | 0, 3, 0, 1 | 29, 31, 30, 31 |
-| edge error 20 MHz (%) | -2.2 to -3.7 | +0.2 to -1.9 | +6.4 to +9.1 | -3.7 to -6.8 |
-| edge error 10 MHz (%) | -2.6 to -4.1 | -3.0 to -4.9 | +2.8 to +5.0 | -2.0 to -5.2 |
-| edge error 5 MHz (%) | -2.7 to -4.2 | -4.0 to -5.8 | +1.6 to +3.6 | -1.1 to -4.3 |
-| edge error 2.5 MHz (%) | -2.7 to -4.2 | -4.3 to -6.1 | +1.0 to +2.9 | -0.7 to -3.9 |
-| ripple, 20 MHz mode (dB) | 0.18 to 0.36 | 0.36 to 0.70 | 0.26 to 0.71 | 0.18 to 0.56 |
-| attenuation at four times the edge, least mode (dB) | 62.4 | 62.4 | 62.3 | 62.5 |
-| tone gain at 1 MHz (dB) | -0.89 | -1.20 | -0.79 | -0.73 |
-| tone THD, 100 mVpp differential out (dBc) | -58.8 | -61.1 | -52.7 | -56.3 |
-| supply power (mW) | 1.90 | 1.79 | 0.96 | 2.29 |
+| Figure | typical | slow_hot | slow_cold | fast_cold | fast_hot | fast_hot_low |
+|---|---|---|---|---|---|---|
+| done after en (us) | 8.6, 8.7 | 9.5 to 9.7 | 9.1 to 9.4 | 8.5 | 8.6 to 9.3 | 8.6 to 10.4 |
+| codes found, samples 1 to 4 | 11, 13, 11, 13 | 1, 2, 1, 2 | 2, 4, 2, 3 | 24, 27, 24, 26 | 23, 25, 23, 24 | 20, 21, 20, 20 |
+| edge error 20 MHz (%) | +0.6 to +2.2 | -0.5 to +0.5 | +3.0 to +4.1 | +0.9 to +1.5 | -4.1 to -4.7 | -4.0 to -5.5 |
+| edge error 10 MHz (%) | +0.1 to +1.8 | -2.6 to -3.6 | -0.6 to +0.5 | +2.8 to +3.4 | -2.6 to -3.2 | -2.3 to -3.8 |
+| edge error 5 MHz (%) | +0.1 to +1.9 | -3.5 to -4.5 | -0.6 to -2.0 | +3.9 to +4.5 | -1.1 to -1.9 | -0.7 to -2.3 |
+| edge error 2.5 MHz (%) | +0.1 to +1.9 | -3.7 to -4.8 | -1.2 to -2.7 | +4.4 to +5.0 | +1.0 to +1.7 | +0.6 to +2.2 |
+| ripple, 20 MHz mode (dB) | 0.13 to 0.37 | 0.36 to 0.68 | 0.25 to 0.70 | 0.14 to 0.64 | 0.71 to 0.88 | 0.66 to 0.79 |
+| attenuation at four times the edge, least mode (dB) | 62.4 | 62.4 | 62.2 | 62.5 | 62.9 | 62.9 |
+| tone gain at 1 MHz (dB) | -0.89 | -1.19 | -0.79 | -0.72 | -1.19 | -1.31 |
+| tone THD, 100 mVpp differential out (dBc) | -59.0 | -61.1 | -52.7 | -56.6 | -61.6 | -59.9 |
+| supply power (mW) | 1.90 | 1.79 | 0.96 | 2.29 | 4.18 | 2.80 |
+| bias settling to 2% (us) | 2.00 | 2.38 | 2.74 | 2.01 | 2.04 | 3.52 |
+| least CMFB phase margin, all loops (deg) | 57.3 | 60.9 | not finished | 54.1 | 55.9 | 57.4 |
+
+Before the replica was rebuilt, fast_hot and fast_hot_low ended their searches at codes 30 to 31 and 26
+to 28 with edge errors of -12.0 to -14.3% at 20 MHz and -6.6 to -8.7% at 2.5 MHz (`signoff sim`,
+four samples each). doc/design_notes.rst has the attempts between. `make codes` gives each mode's ideal
+code at the six corners without mismatch.
 
 The logic as digital primitives draws no supply current; the transistor cells draw 4.7 uW at typical
 with the clock running. `make drift` (nominal process) calibrates at one extreme of supply and temperature
-and sweeps the modes at the other: the edges move by up to +11.2% (ss, calibrated at 1.08 V -40 C) and
--10.0% (ff, calibrated at 1.32 V 125 C at code 31). doc/design_notes.rst has the tables behind these.
+and sweeps the modes at the other. Before the replica was rebuilt the edges moved by up to +11.2% (ss,
+calibrated at 1.08 V -40 C) and -10.0% (ff, calibrated at 1.32 V 125 C at code 31); it has not been run
+since. doc/design_notes.rst has the tables behind these.
 
 Blocks, from `signoff sim` runs of the schematics with estimated wire loads, except the integrator row,
 which is the extracted b1. The crossings are ff at 1.08 V and 125 C, and ss at 1.32 V and -40 C, from
@@ -68,37 +77,36 @@ which is the extracted b1. The crossings are ff at 1.08 V and 125 C, and ss at 1
 | window margin N / P (mV) | 143 / 146 | 35 / 17 | 167 / 74 | 250 / 235 | 26 / 31 | 277 / 168 | gm_unit |
 | unit G (uS) | 159 | 135 | 139 | 185 | 171 | 147 | gm_unit |
 | unit loss less lag at 20 MHz (deg) | -0.055 | -0.213 | -0.037 | -0.007 | -0.272 | +0.268 | gm_unit |
-| bias settling to 2% / 0.5% (us) | 1.79 / 2.04 | 2.12 / 2.98 | 2.38 / 2.69 | 1.81 / 2.03 | 3.35 / 3.60 | 2.15 / 2.45 | startup |
+| bias settling to 2% / 0.5% (us) | 2.00 / 2.28 | 2.38 / 3.08 | 2.74 / 3.25 | 2.01 / 2.34 | 3.52 / 3.93 | 2.15 / 2.45 | startup |
 | buffer gain (dB) | -0.73 | -0.91 | -0.59 | -0.61 | -0.94 | -0.57 | buffer_dc |
 | buffer THD alone, 50 mV peak (dBc) | -67.8 | -69.7 | -59.0 | -65.2 | -66.6 | -63.1 | buffer_dc |
 | coupling switch R_on C, worst (% of 1/w) | 0.53 | 0.87 | 0.75 | 0.29 | 0.43 | 0.46 | switch_ron |
 | comparator gm low / high | 0.96 | 0.94 | 0.93 | 0.98 | 0.96 | 0.97 | comparator_offset |
 | comparator resolve, 1 mV (ns) | 9.1 | 16.5 | 20.7 | 5.5 | 12.2 | 9.2 | comparator_offset |
-| replica ramp over G T V/C, code 16 | 1.020 | 1.035 | 0.964 | 1.011 | 1.042 | 0.989 | replica_ramp |
-| replica OTA common-mode loop, reset / ramp (deg) | 70.8 / 69.7 | 73.3 / 72.1 | 71.7 / 70.6 | 67.9 / 66.7 | | | stability |
-| least CMFB phase margin, all loops (deg) | 57.3 | 60.9 | 62.1 | 54.1 | | | stability |
-| buffer common-mode loop (deg) | 90.1 | 96.2 | 90.2 | 82.5 | | | stability |
+| replica ramp over G T V/C, code 16 | 0.975 | 0.971 | 0.967 | 0.976 | 0.974 | | replica_ramp |
+| replica OTA common-mode loop, reset / ramp (deg) | 68.4 / 63.3 | 70.2 / 64.9 | not finished | 66.5 / 61.3 | 67.0 / 61.0 | | stability |
+| least CMFB phase margin, all loops (deg) | 57.3 | 60.9 | not finished | 54.1 | 57.4 | | stability |
+| buffer common-mode loop (deg) | 90.1 | 96.2 | not finished | 82.5 | 92.8 | | stability |
 | b1 CMFB phase margin, extracted (deg) | 78.9 | 79.1 | 83.7 | 77.7 | 73.3 | 81.2 | integrator |
 | input noise, 10 kHz to 20 MHz (uVrms) | 659 (b1 extracted) | | | | | | noise |
 | logic bench failures, checks, unknown outputs | 0, 17190, 0 | | | | | | logic |
 
-Blank cells were not run. The stability figures come from the clean-clone CI run of f3a1d10 (four bias
-cells, the buffer's Miller capacitors, b1 resized). The buffer figures are with its Miller
-capacitors, the crossing figures before them. The startup figures at the crossings come from the bench's
-earlier form, which raised enable from an operating point of the disabled IP rather than after 4 us of
-power-down. The replica ramp and margin figures at the sign-off corners come from the runs before the
-replica's OTA was recompensated, and the crossing figures from after it. The b1 margins at the crossings are
-of b1 before it was resized. The logic's gate netlist passes
+Blank cells were not run. The stability, startup and replica figures come from runs after the replica
+was rebuilt: stability and startup from the clean-clone CI run of 2da08a2, whose slow_cold stability
+run did not finish (signoff/pending), and the replica ramp from `signoff sim` runs of replica_ramp. The
+buffer figures are with its Miller capacitors, the crossing figures before them. The startup figure at
+ss 1.32 V -40 C comes from the bench's earlier form, without the replica's load. The b1 margins at the
+crossings are of b1 before it was resized. The logic's gate netlist passes
 the same bench with 17338 checks. integrator_b1 is DRC clean, matches its schematic in LVS, and its
 configuration ends SIGNOFF PASS, with the planted finger swap caught by LVS.
 
-Run times: a whole-IP calibrate run takes 5.1 minutes of CPU at typical (29 to 30 with the transistor
-cells before), about 6 minutes of wall time with eight runs on the machine, and a tone run about 8 to
-10 minutes. A whole `.ci/run` on a clean clone of commit 5d36c3f took 32 minutes on 8 cores (29 on
-f3a1d10, which failed only on the stability row that had become met) and ended SIGNOFF PASS for
-integrator_b1 and SIGNOFF OPEN for ottgmc: 16 of 26 rows met, among them every calibrate row except
-edge_20m and ripple_20m, thd_20m, stability and startup at every corner, both planted faults caught,
-and every other row listed in signoff/pending.
+Run times: a whole-IP calibrate run takes about 5 minutes of CPU at typical, about 6 to 9 minutes of wall
+time with eight or more runs on the machine, and a tone run about 8 to 10 minutes. A whole `.ci/run` on a
+clean clone of commit 2da08a2 took 43 minutes on 8 cores and ended SIGNOFF PASS for integrator_b1 and
+SIGNOFF OPEN for ottgmc. Of the 26 locked rows 15 were met, among them every edge row, done, the
+attenuation rows, thd_20m and power; the project's four edge rows at the fast 125 C corners were met too.
+The stability row did not finish at slow_cold and the startup row misses at fast_hot_low, so the
+startup_kick fault could not be judged there. Every failing row and the fault stand in signoff/pending.
 
 ## Set-up and use
 
