@@ -1,5 +1,4 @@
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -7,13 +6,13 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from printed import figures
 
 from ottgmc import elliptic
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 SCRIPT = ROOT / "bench" / "codes.py"
-LINE = re.compile(r"^(\w+) = (\S+)$")
 CODES = (0, 6, 12, 18, 24, 31)
 MODES = {0: 20e6, 3: 2.5e6}
 
@@ -35,15 +34,6 @@ def run(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT / "python"), os.environ.get("PYTHONPATH")]))
     return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment, cwd=ROOT)
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        assert match, line
-        found[match[1]] = float(match[2])
-    return found
 
 
 def test_both_modes_in_the_bank(tmp_path):

@@ -6,21 +6,12 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from printed import figures
 
 from ottgmc.post import main
 
 CASES = Path(__file__).parent / "cases"
 PACKAGE = Path(__file__).parent.parent / "python"
-LINE = re.compile(r"^(\w+) = (\S+)$")
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        assert match, line
-        found[match[1]] = float(match[2])
-    return found
 
 
 def run(capsys, *argv):

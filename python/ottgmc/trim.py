@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .data import DataError
+from .data import DataError, checked_curve
 
 
 class OutsideBank(Exception):
@@ -24,18 +24,15 @@ def ideal_code(codes, errors):
         errors = np.asarray(errors, dtype=float)
     except (TypeError, ValueError) as error:
         raise DataError(f"codes and errors must be numbers ({error})") from error
-    if codes.ndim != 1 or codes.shape != errors.shape:
-        raise DataError(f"codes and errors must be 1-D of one length, not {codes.shape} and {errors.shape}")
-    if codes.size < 2:
-        raise DataError(f"{codes.size} codes, at least 2 needed")
-    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(errors))):
-        raise DataError("non-finite code or error")
 
-    # ascending codes
-    order = np.argsort(codes, kind="stable")
-    codes, errors = codes[order], errors[order]
-    if np.any(np.diff(codes) == 0):
-        raise DataError(f"code {codes[np.flatnonzero(np.diff(codes) == 0)[0]]:g} appears twice")
+    # ascending codes, then the checks of any sampled curve
+    if codes.ndim == 1 and codes.shape == errors.shape:
+        order = np.argsort(codes, kind="stable")
+        codes, errors = codes[order], errors[order]
+        repeated = codes[1:][np.diff(codes) == 0]
+        if repeated.size:
+            raise DataError(f"code {repeated[0]:g} appears twice")
+    codes, errors = checked_curve(codes, errors)
 
     # crossings at a code or between two
     crossings = set(codes[errors == 0])
