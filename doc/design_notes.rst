@@ -762,6 +762,12 @@ enable edges were plain 1 ns ramps. They now carry a point every 0.25 ns, as the
 do, and the bench gives 2.01 us there. At fast_hot_low vcm settles last (3.52 us to 2%, where vbn takes
 2.68, vbp 2.83 and vpc 2.98 us), behind the divider that charges the cascode gates of 17 units.
 
+**replica_ramp's operating point at typical.** With four units a lane, one run of the bench at typical
+(the array of the third attempt) found its operating point only through the transient fallback, and an
+earlier one ran into the 15-minute cap with eight runs on the machine. The cap is now 30 minutes. The run
+on the final array converged without the fallback (ramp over G T V/C 0.975), as did the five other
+corners. Why the one run fell back is not traced.
+
 **Stability at slow_cold with the rebuilt replica.** In the same CI run the stability bench's operating
 point at slow_cold failed dynamic gmin, true gmin and source stepping in every sweep, and each transient
 fallback took 4 to 5 minutes, so the bench ran into its cap. Each replica lane now holds four units, an
