@@ -37,7 +37,7 @@ capacitance and splits the 20 and 2.5 MHz modes' corner error between them.
 The calibrate bench runs in CI at the four locked corners and at two of the project's own, fast_hot
 (ff, 1.32 V, 125 C) and fast_hot_low (ff, 1.08 V, 125 C), both with bcs passives, with four mismatch
 samples each. Every run reaches done and sweeps all four modes. The tone bench runs once at each corner.
-Figures below come from the clean-clone CI run of commit 2da08a2 (b1 extracted, every other block as
+Figures below come from the clean-clone CI runs of commits 2da08a2 and e7905ca, which gave the same figures (b1 extracted, every other block as
 schematic); signoff/pending lists every open row and part with its reason.
 
 | Figure | typical | slow_hot | slow_cold | fast_cold | fast_hot | fast_hot_low |
@@ -102,7 +102,7 @@ configuration ends SIGNOFF PASS, with the planted finger swap caught by LVS.
 
 Run times: a whole-IP calibrate run takes about 5 minutes of CPU at typical, about 6 to 9 minutes of wall
 time with eight or more runs on the machine, and a tone run about 8 to 10 minutes. A whole `.ci/run` on a
-clean clone of commit 2da08a2 took 43 minutes on 8 cores and ended SIGNOFF PASS for integrator_b1 and
+clean clone of commit e7905ca took 42 minutes on 8 cores (43 on 2da08a2) and ended SIGNOFF PASS for integrator_b1 and
 SIGNOFF OPEN for ottgmc. Of the 26 locked rows 15 were met, among them every edge row, done, the
 attenuation rows, thd_20m and power; the project's four edge rows at the fast 125 C corners were met too.
 The stability row did not finish at slow_cold and the startup row misses at fast_hot_low, so the
