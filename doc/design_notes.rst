@@ -775,6 +775,20 @@ fallback took 4 to 5 minutes, so the bench ran into its cap. Each replica lane n
 shunt on every node, the four bias nodesets removed, and both. The other five corners converge by
 dynamic gmin and give 54.1 to 60.9 deg (open).
 
+Power-down and noise
+--------------------
+
+**The parked replica drew 0.2 mA.** In power-down the OTA's outputs are parked at vdd, and its
+common-mode sense node follows them through the sense resistors. The common-mode pair's tail was held at
+vss, so the sense-side device (xm10) conducted from lg, which its 1 um park device could not hold. lg
+settled at 0.72 V, the diode load conducted as well, and the replica drew 199.0 uA at typical (bench
+replica_off, `signoff sim`, schematic). The whole IP drew the same with en low, since the logic holds
+rep_pd high in reset. The tail is now parked at vdd like every other node of the OTA, so neither pair
+device has a forward gate, and the parked replica draws 0.70 uA. The calibrate bench at typical finds
+the same codes as before (11, 13, 11, 13 over four samples, done at 8.6 to 8.7 us), and the tone bench
+at typical gives 1.67 mW after calibration, against 1.90 mW before, with gain and THD unchanged
+(-0.89 dB, -59.0 dBc).
+
 Logic
 -----
 

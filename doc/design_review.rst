@@ -314,3 +314,20 @@ others stay open in the project's list of open items.
        ground, 30% of the array, splits the error between the modes. The split itself is not reduced.
      - bench/codes.sp (ideal codes of both modes). calibrate in every mode at six corners.
 
+Findings after the fast 125 C work
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 47
+     - The powered-down replica drew 199 uA at typical through its OTA's common-mode pair.
+     - minor
+     - That pair's tail is parked at vdd with the rest of the OTA. 0.70 uA.
+     - replica_off row at typical.

@@ -49,6 +49,8 @@ xm14 dump dump vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.2p as=2.2p pd=11u ps=11
 * Everything is parked high. Released from a low park, the OTA in reset sat at the low rail for good:
 * its pair and loads were off and nothing pulled the first stage down. From the high side the pair
 * conducts and the common-mode loop pulls the outputs down to the centre tap.
+* The common-mode pair's tail is parked high too. Its sense side sits at vdd through the sense resistors,
+* and over a tail held low it would conduct from lg and draw 0.2 mA in power-down.
 xm15 lg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.22p as=0.22p pd=1.5u ps=1.5u
 xm16 dump pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.22p as=0.22p pd=1.5u ps=1.5u
 xm17 d1n pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.11p as=0.11p pd=1u ps=1u
@@ -56,7 +58,7 @@ xm18 d1p pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.11p as=0.11p pd=1u ps=1u
 xm19 outp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.22p as=0.22p pd=1.5u ps=1.5u
 xm20 outn pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.22p as=0.22p pd=1.5u ps=1.5u
 xm21 tail pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.11p as=0.11p pd=1u ps=1u
-xm22 tc pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.11p as=0.11p pd=1u ps=1u
+xm22 tc pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.22p as=0.22p pd=1.5u ps=1.5u
 
 * wiring, estimate
 xcw1 d1n vss cparasitic c=10f

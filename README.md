@@ -38,7 +38,8 @@ The calibrate bench runs in CI at the four locked corners and at two of the proj
 (ff, 1.32 V, 125 C) and fast_hot_low (ff, 1.08 V, 125 C), both with bcs passives, with four mismatch
 samples each. Every run reaches done and sweeps all four modes. The tone bench runs once at each corner.
 Figures below come from the clean-clone CI runs of commits 2da08a2 and e7905ca, which gave the same figures (b1 extracted, every other block as
-schematic); signoff/pending lists every open row and part with its reason.
+schematic); signoff/pending lists every open row and part with its reason. The typical power comes from a
+`signoff sim` tone run with the replica's OTA parked as it is now; the other corners' powers predate that.
 
 | Figure | typical | slow_hot | slow_cold | fast_cold | fast_hot | fast_hot_low |
 |---|---|---|---|---|---|---|
@@ -52,7 +53,7 @@ schematic); signoff/pending lists every open row and part with its reason.
 | attenuation at four times the edge, least mode (dB) | 62.4 | 62.4 | 62.2 | 62.5 | 62.9 | 62.9 |
 | tone gain at 1 MHz (dB) | -0.89 | -1.19 | -0.79 | -0.72 | -1.19 | -1.31 |
 | tone THD, 100 mVpp differential out (dBc) | -59.0 | -61.1 | -52.7 | -56.6 | -61.6 | -59.9 |
-| supply power (mW) | 1.90 | 1.79 | 0.96 | 2.29 | 4.18 | 2.80 |
+| supply power (mW) | 1.67 | 1.79 | 0.96 | 2.29 | 4.18 | 2.80 |
 | bias settling to 2% (us) | 2.00 | 2.38 | 2.74 | 2.01 | 2.04 | 3.52 |
 | least CMFB phase margin, all loops (deg) | 57.3 | 60.9 | not finished | 54.1 | 55.9 | 57.4 |
 
