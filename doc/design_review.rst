@@ -331,3 +331,9 @@ Findings after the fast 125 C work
      - minor
      - That pair's tail is parked at vdd with the rest of the OTA. 0.70 uA.
      - replica_off row at typical.
+   * - 48
+     - The README gave no conditions of use: en against the supply, the reference centred on vcm, the
+       0.2 pF loads, the clock and the mode codes. Fast 125 C tone figures hold only early.
+     - minor
+     - A port table with each condition, and the tone figures' caveat.
+     - Documents only.

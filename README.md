@@ -32,6 +32,26 @@ its G is a filter unit's and each unit sees a filter unit's swing. Its feedback 
 share of NMOS overlap capacitance, 30% at the nominal code, which behaves like the nodes' device
 capacitance and splits the 20 and 2.5 MHz modes' corner error between them.
 
+## Ports
+
+A rising en powers the bias, and the logic starts the search once bias_ok is high. Raise en once the
+supply is within 1.08 to 1.32 V. A search that runs while the supply ramps keeps the code found at the
+lower supply. done rises when the code is found and the replica is powered down, and it stays high with
+the code held until en falls.
+
+| Pin | Direction | Carries |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| inp, inn | in | signal, common mode on vcm |
+| outp, outn | out | filtered signal. Each of outp and outn drives 0.2 pF to ground, the next stage's input included; the first-order section's capacitance counts on it. |
+| vcm | out | common-mode reference for the driving stage and the reference source, no load |
+| refp, refn | in | refp and refn are 0.4 V apart and centred on vcm. |
+| clk | in | 10 MHz. The edge is set by integrating for one clock period, so another clock frequency moves every edge by the same ratio. |
+| en | in | high enables and starts calibration, raised once the supply is within 1.08 to 1.32 V |
+| mode1, mode0 | in | 00 for 20 MHz, 01 for 10, 10 for 5 and 11 for 2.5 MHz |
+| trim_ovr, trim_in[4:0] | in | trim_ovr high loads trim_in into the arrays in place of the found code |
+| done, code[4:0] | out | calibration finished, and the code it found |
+
 ## Results
 
 The calibrate bench runs in CI at the four locked corners and at two of the project's own, fast_hot
@@ -56,6 +76,11 @@ schematic); signoff/pending lists every open row and part with its reason. The t
 | supply power (mW) | 1.67 | 1.79 | 0.96 | 2.29 | 4.18 | 2.80 |
 | bias settling to 2% (us) | 2.00 | 2.38 | 2.74 | 2.01 | 2.04 | 3.52 |
 | least CMFB phase margin, all loops (deg) | 57.3 | 60.9 | not finished | 54.1 | 55.9 | 57.4 |
+
+At fast_hot and fast_hot_low the tone figures are of the first microseconds after enable. The bottom
+plates of the capacitors that the 20 MHz mode switches off float, and as their switches' leakage
+discharges them the gain at 1 MHz falls and the THD rises. The settled figures there have not been
+measured.
 
 Before the replica was rebuilt, fast_hot and fast_hot_low ended their searches at codes 30 to 31 and 26
 to 28 with edge errors of -12.0 to -14.3% at 20 MHz and -6.6 to -8.7% at 2.5 MHz (`signoff sim`,
