@@ -789,6 +789,113 @@ the same codes as before (11, 13, 11, 13 over four samples, done at 8.6 to 8.7 u
 at typical gives 1.67 mW after calibration, against 1.90 mW before, with gain and THD unchanged
 (-0.89 dB, -59.0 dBc).
 
+**Noise at the calibrated edge.** The noise_edge bench calibrates at typical, applies the code found in the
+20 MHz mode and integrates the input-referred density from 10 kHz to the -3 dB edge at that code, at 200
+points a decade. On the unit as it was it gave 604.9 uVrms at code 12, whose edge is 20.40 MHz, against
+600. The rebuilt replica had moved the typical code from 14 to 12 and the edge up by 3.6%, where the
+density rises, but the row had no margin at the target edge either. 87% of the noise is the units'
+current devices (design review, finding 37). Their noise power goes with their current at a given G, so
+the fix cuts the unit's current and keeps G with a shorter degeneration.
+
+**Attempt 1: sinks, fixed and trimmed sources at three quarters (signoff run of the whole IP).** Each keeps
+its finger width and loses a quarter of its fingers (72, 126 and 21 um). A first cut at 0.8 of the widths
+on narrower fingers gave 0.72 of the sink current, because the kit's current density moves with finger
+width. The degeneration went from 26 to 21.5 um (damping unit 35.8 to 30.25 um, 0.851 of a unit's G as
+before), which holds G at 158.7 uS. The smaller gm R left the lead capacitor short of the source-node
+pole, and the lag at 20 MHz rose from 0.37 to 0.96 deg, so the lead grew to 7.79 um square, which puts
+loss less lag back at -0.07 deg. noise_edge gave 536.5 uVrms (code 12, edge 20.62 MHz) and the noise
+bench 572.1. But the tone gain at typical fell to -1.008 dB, failing function_tt, and at slow_hot, fast_hot
+and fast_hot_low to -1.34, -1.41 and -1.52 dB. The cause is the output common mode. The cascodes and the
+bias cell's copies kept their widths, so at the lower current the CMFB balanced 2 to 8 mV below vcm
+instead of 1 to 16 mV above. A unit's G falls as its input's common mode rises, because its pair sits
+near its triode edge under the cascode on vcm, so each section's feedback units now had more G than its
+input unit. A probe at code 12 and typical gave the filter's gain at 10 kHz against node a2's common
+mode: -0.97 dB at -2.3 mV, -0.44 dB at +18.6 mV, and -0.87 dB with the old unit at +3.5 mV. One calibrate
+run at fast_cold also stopped with a timestep too small at a falling clock edge. Left out.
+
+**Attempt 2: only the fixed sources and sinks cut (gm_unit).** With the trimmed sources and the CMFB as
+before and fixed sources of 115.5 um, the outputs balanced where they did (+5.6 mV at typical, +7.2 at
+slow_hot), but the PMOS cascode, at less current, sat lower, and window margin P at slow_hot fell from 17.3
+to 8.1 mV, under the plan's 10 mV. Left out without a whole-IP run.
+
+**Attempt 3: attempt 1 with the CMFB's diodes at 13 um.** The diode, 7% under its copy in the bias
+cell, brings the outputs back above vcm (gm_unit, six conditions, against the unit before):
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - out CM (mV)
+     - margin N/P (mV)
+     - input edge (mV)
+     - G (uS)
+     - G/gout
+     - loss less lag (deg)
+     - noise at 10 MHz (nV/rtHz)
+   * - typical
+     - +4.2 (+5.0)
+     - 164/140 (143/146)
+     - -6.8 (-6.9)
+     - 158.7 (158.8)
+     - 198 (182)
+     - -0.069 (-0.055)
+     - 36.2 (41.4)
+   * - slow_hot
+     - +2.6 (+6.9)
+     - 63/13 (35/17)
+     - -11.2 (-10.8)
+     - 133.3 (134.9)
+     - 122 (113)
+     - -0.193 (-0.213)
+     - 46.1 (51.8)
+   * - slow_cold
+     - +1.4 (+0.5)
+     - 182/68 (167/74)
+     - -6.5 (-6.6)
+     - 138.6 (139.1)
+     - 275 (242)
+     - -0.123 (-0.037)
+     - 32.2 (36.7)
+   * - fast_cold
+     - +5.0 (+4.3)
+     - 268/229 (251/235)
+     - -4.9 (-5.3)
+     - 186.8 (184.9)
+     - 255 (231)
+     - -0.047 (-0.007)
+     - 30.1 (34.9)
+   * - fast_hot
+     - +10.2 (+15.8)
+     - 134/136 (99/139)
+     - -9.7 (-9.4)
+     - 179.4 (179.7)
+     - 114 (108)
+     - -0.063 (-0.097)
+     - 43.7 (49.8)
+   * - fast_hot_low
+     - +7.8 (+13.6)
+     - 57/28 (26/31)
+     - -11.2 (-10.8)
+     - 169.7 (171.1)
+     - 108 (102)
+     - -0.294 (-0.272)
+     - 43.1 (48.6)
+
+Margin P at slow_hot is lower than before (13 against 17 mV), because the PMOS cascode's source sits
+lower at less current, and still above the plan's 10 mV.
+
+The whole sign-off run of this design, with four mismatch samples for calibrate, gave 532.5 uVrms on
+noise_edge (code 12, edge 20.49 MHz) and 575.7 uVrms on the noise bench. The tone gain at 1 MHz is
+-0.89 dB at typical, as before, and -1.22, -1.26 and -1.38 dB at slow_hot, fast_hot and fast_hot_low,
+0.03 to 0.07 dB lower than before. THD is -51.7 dBc at slow_cold and -57.7 dBc at typical, 1.0 and 1.3 dB
+worse, with the shorter degeneration. Every edge row holds at all six corners (worst +6.0% in the
+2.5 MHz mode at fast_cold, +5.8% in the 20 MHz mode at slow_cold), and the worst 20 MHz ripple fell by 0.05
+to 0.1 dB at each corner. Power after calibration at typical is 1.40 mW. done comes 0.2 to 0.3 us later
+at slow_hot (9.8 to 9.9 us), where the bias also settles later (startup, 2.49 against 2.38 us), and
+reaches 10.7 us in one mismatch sample at fast_hot_low (10.4 before), although the bias there settles in
+3.40 us instead of 3.52. Why that sample's bias_ok comes late is not traced. The least CMFB phase margin
+at the five corners that finish is 59.9 deg.
+
 Logic
 -----
 

@@ -337,3 +337,8 @@ Findings after the fast 125 C work
      - minor
      - A port table with each condition, and the tone figures' caveat.
      - Documents only.
+   * - 49
+     - At the calibrated code the noise to the -3 dB edge was 604.9 uVrms at typical, against 600.
+     - minor
+     - Unit current cut by a quarter, G kept by a shorter degeneration, CMFB diodes resized.
+     - noise_20m_edge row at typical.

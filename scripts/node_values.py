@@ -37,7 +37,7 @@ DRAWN = {"b1": 1152.3}
 # b1's array is drawn 17.5% above its prototype value, because its group A must give up the drawn node's
 # non-MIM part and still keep the bank's least bit. Node 2 of biquad B follows it: C2 and Cx shrink by the
 # same factor, which keeps w0 and the zero, and its damping unit (xub7) has the inverse of a unit's G
-# (rdeg 35.8 um), which keeps Q. b1's group A nets its non-MIM part out, so the factor holds in every mode.
+# (rdeg 30.25 um), which keeps Q. b1's group A nets its non-MIM part out, so the factor holds in every mode.
 # DAMPING_G is that unit's G over a unit's, outputs held at vcm, at typical.
 B1_SCALE = 1.175
 FOLLOWS_B1 = ("b2", "xb")

@@ -11,10 +11,13 @@ xm4 dump outn tn vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xm5 vcmfb vcm tn vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xm6 tn vbn vss vss sg13_lv_nmos w=12u l=0.5u ad=4.08p as=4.08p pd=24.68u ps=24.68u
 
-* trimmed-gate diode, half a trimmed source
+* trimmed-gate diode, 13/21 of a trimmed source
+* It is 7% smaller than the bias cell's copy of it, which leaves the outputs 3 to 8 mV above vcm over the
+* corners. A unit's G falls as its input's common mode rises, with its pair near its triode edge, so that
+* level sets the passband gain, and the filter's gain was set with the nodes there.
 * The dump diode gives the outp and outn devices the same drain level as the vcm devices.
-xm7 vcmfb vcmfb vdd vdd sg13_lv_pmos w=14u l=0.5u ng=2 ad=2.66p as=4.76p pd=14.76u ps=29.36u
-xm8 dump dump vdd vdd sg13_lv_pmos w=14u l=0.5u ng=2 ad=2.66p as=4.76p pd=14.76u ps=29.36u
+xm7 vcmfb vcmfb vdd vdd sg13_lv_pmos w=13u l=0.5u ng=2 ad=2.47p as=4.42p pd=13.76u ps=27.36u
+xm8 dump dump vdd vdd sg13_lv_pmos w=13u l=0.5u ng=2 ad=2.47p as=4.42p pd=13.76u ps=27.36u
 
 * wiring, estimate
 xcw1 vcmfb vss cparasitic c=10f

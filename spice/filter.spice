@@ -31,7 +31,7 @@ xub3 b1p b1n b2p b2n cfb2 vbp vpc vcm vbn vdd vss gm
 xub4 b1p b1n b2p b2n cfb2 vbp vpc vcm vbn vdd vss gm
 xub5 b1p b1n b2p b2n cfb2 vbp vpc vcm vbn vdd vss gm
 xub6 b1p b1n b2p b2n cfb2 vbp vpc vcm vbn vdd vss gm
-xub7 b2n b2p b2p b2n cfb2 vbp vpc vcm vbn vdd vss gm rdeg=35.8u
+xub7 b2n b2p b2p b2n cfb2 vbp vpc vcm vbn vdd vss gm rdeg=30.25u
 xcmb2 b2p b2n vcm cfb2 vbn vdd vss cmfb
 xkb2 b2p b2n line4 line3 line2 line1 line0 line9 line8 line7 line6 line5 line14 line13 line12 line11 line10 line19 line18 line17 line16 line15 line20 line21 line22 vss cap_array cu={cu_b2} cfix={cfix_b2} r={r_b2}
 xkxb bup bun b2p b2n line4 line3 line2 line1 line0 line9 line8 line7 line6 line5 line14 line13 line12 line11 line10 line19 line18 line17 line16 line15 line20 line21 line22 vdd vss cx_array cu={cu_xb} r={r_xb}

@@ -57,25 +57,25 @@ the code held until en falls.
 The calibrate bench runs in CI at the four locked corners and at two of the project's own, fast_hot
 (ff, 1.32 V, 125 C) and fast_hot_low (ff, 1.08 V, 125 C), both with bcs passives, with four mismatch
 samples each. Every run reaches done and sweeps all four modes. The tone bench runs once at each corner.
-Figures below come from the clean-clone CI runs of commits 2da08a2 and e7905ca, which gave the same figures (b1 extracted, every other block as
-schematic); signoff/pending lists every open row and part with its reason. The typical power comes from a
-`signoff sim` tone run with the replica's OTA parked as it is now; the other corners' powers predate that.
+Figures below come from a whole `signoff run` of the current design (b1 extracted, every other block as
+schematic); signoff/pending lists every open row and part with its reason.
 
 | Figure | typical | slow_hot | slow_cold | fast_cold | fast_hot | fast_hot_low |
 |---|---|---|---|---|---|---|
-| done after en (us) | 8.6, 8.7 | 9.5 to 9.7 | 9.1 to 9.4 | 8.5 | 8.6 to 9.3 | 8.6 to 10.4 |
-| codes found, samples 1 to 4 | 11, 13, 11, 13 | 1, 2, 1, 2 | 2, 4, 2, 3 | 24, 27, 24, 26 | 23, 25, 23, 24 | 20, 21, 20, 20 |
-| edge error 20 MHz (%) | +0.6 to +2.2 | -0.5 to +0.5 | +3.0 to +4.1 | +0.9 to +1.5 | -4.1 to -4.7 | -4.0 to -5.5 |
-| edge error 10 MHz (%) | +0.1 to +1.8 | -2.6 to -3.6 | -0.6 to +0.5 | +2.8 to +3.4 | -2.6 to -3.2 | -2.3 to -3.8 |
-| edge error 5 MHz (%) | +0.1 to +1.9 | -3.5 to -4.5 | -0.6 to -2.0 | +3.9 to +4.5 | -1.1 to -1.9 | -0.7 to -2.3 |
-| edge error 2.5 MHz (%) | +0.1 to +1.9 | -3.7 to -4.8 | -1.2 to -2.7 | +4.4 to +5.0 | +1.0 to +1.7 | +0.6 to +2.2 |
-| ripple, 20 MHz mode (dB) | 0.13 to 0.37 | 0.36 to 0.68 | 0.25 to 0.70 | 0.14 to 0.64 | 0.71 to 0.88 | 0.66 to 0.79 |
-| attenuation at four times the edge, least mode (dB) | 62.4 | 62.4 | 62.2 | 62.5 | 62.9 | 62.9 |
-| tone gain at 1 MHz (dB) | -0.89 | -1.19 | -0.79 | -0.72 | -1.19 | -1.31 |
-| tone THD, 100 mVpp differential out (dBc) | -59.0 | -61.1 | -52.7 | -56.6 | -61.6 | -59.9 |
-| supply power (mW) | 1.67 | 1.79 | 0.96 | 2.29 | 4.18 | 2.80 |
-| bias settling to 2% (us) | 2.00 | 2.38 | 2.74 | 2.01 | 2.04 | 3.52 |
-| least CMFB phase margin, all loops (deg) | 57.3 | 60.9 | not finished | 54.1 | 55.9 | 57.4 |
+| done after en (us) | 8.7, 8.8 | 9.8, 9.9 | 9.1 to 9.8 | 8.5 | 8.5 to 9.6 | 8.6 to 10.7 |
+| codes found, samples 1 to 4 | 11, 13, 11, 12 | 1, 2, 1, 1 | 2, 4, 2, 2 | 25, 27, 25, 26 | 23, 24, 23, 24 | 19, 20, 19, 20 |
+| edge error 20 MHz (%) | +2.2 to +2.7 | +0.1 to +1.1 | +4.1 to +5.8 | +1.4 to +2.6 | -2.7 to -4.0 | -2.9 to -4.3 |
+| edge error 10 MHz (%) | +1.6 to +2.1 | -2.4 to -3.1 | -0.1 to +1.7 | +3.2 to +4.5 | -1.2 to -2.6 | -1.4 to -2.8 |
+| edge error 5 MHz (%) | +1.5 to +2.2 | -3.4 to -4.3 | -1.7 to +0.2 | +4.1 to +5.5 | -1.1 to +0.4 | -1.3 to +0.2 |
+| edge error 2.5 MHz (%) | +1.5 to +2.2 | -3.8 to -4.7 | -0.5 to -2.4 | +4.6 to +6.0 | +1.7 to +3.2 | +1.7 to +3.2 |
+| ripple, 20 MHz mode (dB) | 0.12 to 0.23 | 0.42 to 0.58 | 0.41 to 0.62 | 0.29 to 0.58 | 0.73 to 0.83 | 0.62 to 0.71 |
+| attenuation at four times the edge, least mode (dB) | 62.5 | 62.3 | 62.3 | 62.6 | 62.8 | 62.8 |
+| tone gain at 1 MHz (dB) | -0.89 | -1.22 | -0.76 | -0.70 | -1.26 | -1.38 |
+| tone THD, 100 mVpp differential out (dBc) | -57.7 | -60.0 | -51.7 | -55.6 | -60.4 | -58.7 |
+| supply power (mW) | 1.40 | 1.43 | 0.72 | 1.55 | 3.22 | 2.23 |
+| input noise at the calibrated code, 10 kHz to its -3 dB edge (uVrms) | 532.5 | | | | | |
+| bias settling to 2% (us) | 1.88 | 2.49 | 2.60 | 1.88 | 2.00 | 3.40 |
+| least CMFB phase margin, all loops (deg) | 63.4 | 65.6 | not finished | 59.9 | 62.4 | 61.5 |
 
 At fast_hot and fast_hot_low the tone figures are of the first microseconds after enable. The bottom
 plates of the capacitors that the 20 MHz mode switches off float, and as their switches' leakage
@@ -99,30 +99,29 @@ which is the extracted b1. The crossings are ff at 1.08 V and 125 C, and ss at 1
 
 | Figure | typical | slow_hot | slow_cold | fast_cold | ff 1.08 V 125 C | ss 1.32 V -40 C | Bench |
 |---|---|---|---|---|---|---|---|
-| vcm (mV) | 750 | 703 | 772 | 816 | 660 | 905 | gm_unit |
-| window margin N / P (mV) | 143 / 146 | 35 / 17 | 167 / 74 | 250 / 235 | 26 / 31 | 277 / 168 | gm_unit |
-| unit G (uS) | 159 | 135 | 139 | 185 | 171 | 147 | gm_unit |
-| unit loss less lag at 20 MHz (deg) | -0.055 | -0.213 | -0.037 | -0.007 | -0.272 | +0.268 | gm_unit |
-| bias settling to 2% / 0.5% (us) | 2.00 / 2.28 | 2.38 / 3.08 | 2.74 / 3.25 | 2.01 / 2.34 | 3.52 / 3.93 | 2.15 / 2.45 | startup |
+| vcm (mV) | 750 | 703 | 772 | 816 | 660 | | gm_unit |
+| window margin N / P (mV) | 164 / 140 | 63 / 13 | 182 / 68 | 268 / 229 | 57 / 28 | | gm_unit |
+| unit G (uS) | 159 | 133 | 139 | 187 | 170 | | gm_unit |
+| unit loss less lag at 20 MHz (deg) | -0.069 | -0.193 | -0.123 | -0.047 | -0.294 | | gm_unit |
+| bias settling to 2% / 0.5% (us) | 1.88 / 2.15 | 2.49 / 2.96 | 2.60 / 3.11 | 1.88 / 2.20 | 3.40 / 3.82 | | startup |
 | buffer gain (dB) | -0.73 | -0.91 | -0.59 | -0.61 | -0.94 | -0.57 | buffer_dc |
 | buffer THD alone, 50 mV peak (dBc) | -67.8 | -69.7 | -59.0 | -65.2 | -66.6 | -63.1 | buffer_dc |
 | coupling switch R_on C, worst (% of 1/w) | 0.53 | 0.87 | 0.75 | 0.29 | 0.43 | 0.46 | switch_ron |
 | comparator gm low / high | 0.96 | 0.94 | 0.93 | 0.98 | 0.96 | 0.97 | comparator_offset |
 | comparator resolve, 1 mV (ns) | 9.1 | 16.5 | 20.7 | 5.5 | 12.2 | 9.2 | comparator_offset |
 | replica ramp over G T V/C, code 16 | 0.975 | 0.971 | 0.967 | 0.976 | 0.974 | | replica_ramp |
-| replica OTA common-mode loop, reset / ramp (deg) | 68.4 / 63.3 | 70.2 / 64.9 | not finished | 66.5 / 61.3 | 67.0 / 61.0 | | stability |
-| least CMFB phase margin, all loops (deg) | 57.3 | 60.9 | not finished | 54.1 | 57.4 | | stability |
-| buffer common-mode loop (deg) | 90.1 | 96.2 | not finished | 82.5 | 92.8 | | stability |
-| b1 CMFB phase margin, extracted (deg) | 78.9 | 79.1 | 83.7 | 77.7 | 73.3 | 81.2 | integrator |
-| input noise, 10 kHz to 20 MHz (uVrms) | 659 (b1 extracted) | | | | | | noise |
+| replica OTA common-mode loop, reset / ramp (deg) | 67.8 / 63.7 | 70.0 / 65.6 | not finished | 65.7 / 61.4 | 66.4 / 61.5 | | stability |
+| least CMFB phase margin, all loops (deg) | 63.4 | 65.6 | not finished | 59.9 | 61.5 | | stability |
+| buffer common-mode loop (deg) | 92.1 | 97.6 | not finished | 84.8 | 94.5 | | stability |
+| b1 CMFB phase margin, extracted (deg) | 83.6 | 83.6 | 85.9 | 82.8 | | | integrator |
+| input noise, 10 kHz to 20 MHz, code 16 (uVrms) | 576 (b1 extracted) | | | | | | noise |
 | logic bench failures, checks, unknown outputs | 0, 17190, 0 | | | | | | logic |
 
-Blank cells were not run. The stability, startup and replica figures come from runs after the replica
-was rebuilt: stability and startup from the clean-clone CI run of 2da08a2, whose slow_cold stability
-run did not finish (signoff/pending), and the replica ramp from `signoff sim` runs of replica_ramp. The
-buffer figures are with its Miller capacitors, the crossing figures before them. The startup figure at
-ss 1.32 V -40 C comes from the bench's earlier form, without the replica's load. The b1 margins at the
-crossings are of b1 before it was resized. The logic's gate netlist passes
+Blank cells were not run. The gm_unit, stability, startup, noise and integrator figures come from runs of
+the current unit (stability, startup and noise from the whole `signoff run` above, whose slow_cold
+stability run did not finish), the others from runs before the unit's current was cut by a quarter: the
+replica ramp from `signoff sim` runs after the replica was rebuilt, the buffer figures with its Miller
+capacitors, the crossing figures before them. The logic's gate netlist passes
 the same bench with 17338 checks. integrator_b1 is DRC clean, matches its schematic in LVS, and its
 configuration ends SIGNOFF PASS, with the planted finger swap caught by LVS.
 
