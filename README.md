@@ -57,8 +57,9 @@ the code held until en falls.
 The calibrate bench runs in CI at the four locked corners and at two of the project's own, fast_hot
 (ff, 1.32 V, 125 C) and fast_hot_low (ff, 1.08 V, 125 C), both with bcs passives, with four mismatch
 samples each. Every run reaches done and sweeps all four modes. The tone bench runs once at each corner.
-Figures below come from a whole `signoff run` of the current design (b1 extracted, every other block as
-schematic); signoff/pending lists every open row and part with its reason.
+Figures below come from the clean-clone CI run of commit 67fcaf7 (b1 extracted, every other block as
+schematic), which gave the same figures as the `signoff run` before that commit; signoff/pending lists
+every open row and part with its reason.
 
 | Figure | typical | slow_hot | slow_cold | fast_cold | fast_hot | fast_hot_low |
 |---|---|---|---|---|---|---|
@@ -118,8 +119,8 @@ which is the extracted b1. The crossings are ff at 1.08 V and 125 C, and ss at 1
 | logic bench failures, checks, unknown outputs | 0, 17190, 0 | | | | | | logic |
 
 Blank cells were not run. The gm_unit, stability, startup, noise and integrator figures come from runs of
-the current unit (stability, startup and noise from the whole `signoff run` above, whose slow_cold
-stability run did not finish), the others from runs before the unit's current was cut by a quarter: the
+the current unit (stability, startup and noise from the CI run above, whose slow_cold stability run
+did not finish), the others from runs before the unit's current was cut by a quarter: the
 replica ramp from `signoff sim` runs after the replica was rebuilt, the buffer figures with its Miller
 capacitors, the crossing figures before them. The logic's gate netlist passes
 the same bench with 17338 checks. integrator_b1 is DRC clean, matches its schematic in LVS, and its
@@ -127,10 +128,11 @@ configuration ends SIGNOFF PASS, with the planted finger swap caught by LVS.
 
 Run times: a whole-IP calibrate run takes about 5 minutes of CPU at typical, about 6 to 9 minutes of wall
 time with eight or more runs on the machine, and a tone run about 8 to 10 minutes. A whole `.ci/run` on a
-clean clone of commit e7905ca took 42 minutes on 8 cores (43 on 2da08a2) and ended SIGNOFF PASS for integrator_b1 and
-SIGNOFF OPEN for ottgmc. Of the 26 locked rows 15 were met, among them every edge row, done, the
-attenuation rows, thd_20m and power; the project's four edge rows at the fast 125 C corners were met too.
-The stability row did not finish at slow_cold and the startup row misses at fast_hot_low, so the
+clean clone of commit 67fcaf7 took 64 minutes on 8 cores and ended SIGNOFF PASS for integrator_b1 and
+SIGNOFF OPEN for ottgmc. Of the 26 binding locked rows 16 were met, among them every edge row, done, the
+attenuation rows, function_tt, thd_20m, power and noise_20m; the project's rows for the edge at the fast
+125 C corners, for the noise to the calibrated edge and for the powered-down replica were met too. The
+stability row did not finish at slow_cold and the startup row misses at fast_hot_low, so the
 startup_kick fault could not be judged there. Every failing row and the fault stand in signoff/pending.
 
 ## Set-up and use
