@@ -329,7 +329,7 @@ Findings after the fast 125 C work
    * - 47
      - The powered-down replica drew 199 uA at typical through its OTA's common-mode pair.
      - minor
-     - That pair's tail is parked at vdd with the rest of the OTA. 0.70 uA.
+     - That pair's tail is parked at vdd with the rest of the OTA: 0.61 uA.
      - replica_off row at typical.
    * - 48
      - The README gave no conditions of use: en against the supply, the reference centred on vcm, the
