@@ -801,8 +801,8 @@ the fix cuts the unit's current and keeps G with a shorter degeneration.
 its finger width and loses a quarter of its fingers (72, 126 and 21 um). A first cut at 0.8 of the widths
 on narrower fingers gave 0.72 of the sink current, because the kit's current density moves with finger
 width. The degeneration went from 26 to 21.5 um (damping unit 35.8 to 30.25 um, 0.851 of a unit's G as
-before), which holds G at 158.7 uS. The smaller gm R left the lead capacitor short of the source-node
-pole, and the lag at 20 MHz rose from 0.37 to 0.96 deg, so the lead grew to 7.79 um square, which puts
+before), which holds G at 158.7 uS. The smaller gm R left the phase-lead capacitor short of the source-node
+pole, and the lag at 20 MHz rose from 0.37 to 0.96 deg, so that capacitor grew to 7.79 um square, which puts
 loss less lag back at -0.07 deg. noise_edge gave 536.5 uVrms (code 12, edge 20.62 MHz) and the noise
 bench 572.1. But the tone gain at typical fell to -1.008 dB, failing function_tt, and at slow_hot, fast_hot
 and fast_hot_low to -1.34, -1.41 and -1.52 dB. The cause is the output common mode. The cascodes and the
