@@ -12,7 +12,7 @@ xm5 vcmfb vcm tn vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xm6 tn vbn vss vss sg13_lv_nmos w=12u l=0.5u ad=4.08p as=4.08p pd=24.68u ps=24.68u
 
 * trimmed-gate diode, 13/21 of a trimmed source
-* It is 7% smaller than the bias cell's copy of it, which leaves the outputs 3 to 8 mV above vcm over the
+* It is 7% smaller than the bias cell's copy of it, which leaves the outputs 1 to 10 mV above vcm over the
 * corners. A unit's G falls as its input's common mode rises, with its pair near its triode edge, so that
 * level sets the passband gain, and the filter's gain was set with the nodes there.
 * The dump diode gives the outp and outn devices the same drain level as the vcm devices.
