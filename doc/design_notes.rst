@@ -896,6 +896,65 @@ reaches 10.7 us in one mismatch sample at fast_hot_low (10.4 before), although t
 3.40 us instead of 3.52. Why that sample's bias_ok comes late is not traced. The least CMFB phase margin
 at the five corners that finish is 59.9 deg.
 
+Edge spread with mismatch at typical
+------------------------------------
+
+**The fault.** The edge_20m_mismatch row runs the calibrate bench at typical on 16 mismatch samples
+(`signoff sim`, b1 extracted). Before the change below the 20 MHz edge after calibration read +1.71 to
++5.26% (mean +3.17%, sigma 1.24%) over 15 samples, and sample 11 stopped with a timestep too small at
+627 ns, where bias_ok rises. A case outside these samples, whose search ended two codes below the nominal
+code, read +8.3%. The other three modes sat 0.7 to 0.9% lower.
+
+**The cause.** Scratch decks switched the kit's mismatch off device by device (mm_ok) and ran 16 seeds
+at typical: the filter's 20 MHz edge at code 12 held through the override, and the replica's ramp at code
+64, chopped over both tap orders. Mismatch in the bias cell alone moved the edge by 1.8% (sigma) and the
+ramp by 1.7%, but not together: their difference, which no search can remove, was 1.1%. The CMFB-gate
+copy (xtrsink, xtrcas, xtrdiode) and the vbp copy alone moved the edge by 1.07% and the ramp by 0.12%.
+The core moved both alike and left 0.5% between them. The two copies set how much current the units'
+fixed sources give against their sinks, and each node's CMFB takes up the difference with its trimmed
+quarter at modest gain, so every node's common mode moved by -11 to +21 mV. A unit's input pair sits
+at its triode edge under its cascode on vcm and goes deeper as its input's common mode rises, so G falls
+by about 0.1% a millivolt (160.0, 158.7 and 156.8 uS at -10, 0 and +10 mV, typical). The replica's
+units take their input at the reference's centre, so the search does not see the shift. The largest
+single device was the vbp copy's sink, 24 um at a third of a unit's current. The quantisation step is
+not the cause: the replica array is half a step small, so the search rounds.
+
+**Attempt 1: each copy three times (scratch decks).** Each device of both copies is repeated, since the
+kit draws each instance's mismatch, its length error included, once. A unit with its CMFB on its own
+bias cell (96 samples) gave a common-mode spread of 8.1 mV (sigma) against 12.1, and the filter's edge
+from these copies spread by 0.86% against 1.07. Left out: too little gained.
+
+**Attempt 2: each copy six times (signoff sim, calibrate, typical, 16 samples).** The common-mode
+spread fell to 4.5 mV and the 20 MHz edge read +1.71 to +4.55% (sigma 0.70%). But done came at 9.1 to
+9.2 us against 8.7 to 8.8, with bias_ok 0.34 us later (0.978 against 0.636 us, nominal). At enable vcm is
+still low, so the copies' input devices, gated by vcm, starve their sinks, and six copies pull vbp at once
+to the sources' edge. The units' sources then let the nodes droop, and the nodes drag vcm down through
+the cascodes' gate capacitance. done at slow_hot already sits at 9.9 us against its 10 us row. A kick
+device six times wider on vbp made bias_ok later still (1.10 us). Left out.
+
+**Attempt 3: six copies behind a 10 kohm line resistor (kept).** The copies drive the vbp line through
+an rppd of 38 um, about 0.4 us with the units' source gates, so the line rises as it did from a single
+copy. No current flows in it, so vbp is exact. bias_ok rises at 0.627 us (nominal, typical). The same
+calibrate run gave, over 15 samples (sample 8 stopped with a timestep too small at 617 ns, again where
+bias_ok rises):
+
+==============  ==================  ==================
+mode            before (%)          after (%)
+==============  ==================  ==================
+20 MHz          +1.71 to +5.26      +2.32 to +5.02
+10 MHz          +1.00 to +4.39      +1.64 to +4.13
+5 MHz           +0.84 to +4.23      +1.56 to +3.92
+2.5 MHz         +0.77 to +4.17      +1.54 to +3.84
+sigma, 20 MHz   1.24                0.74
+==============  ==================  ==================
+
+done reads 8.6 to 8.9 us. Without mismatch the edges at typical are unchanged (code 12, +2.45% at
+20 MHz), and at slow_hot calibrate gives done at 9.9 us (code 1), where the four samples gave 9.8 to 9.9 us before. The startup bench at
+fast_hot_low settles in 3.04 us against 3.40, since the six copies hold vbp harder once it is up. The
+copies draw 71 uA more (bias_dc, 141 against 70 uA), 85 uW at typical. The sensitivity itself is left as
+it is: raising the cascode line would take the pairs out of triode but moves every unit's G, loss and
+window margin, and the arrays and the replica array are fitted to them.
+
 Logic
 -----
 

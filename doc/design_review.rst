@@ -342,3 +342,9 @@ Findings after the fast 125 C work
      - minor
      - Unit current cut by a quarter, G kept by a shorter degeneration, CMFB diodes resized.
      - noise_20m_edge row at typical.
+   * - 50
+     - The bias cell's vbp and CMFB-gate copies set every node's common mode, hence G, unseen by the
+       replica: 1.2% (sigma) of edge at typical.
+     - minor
+     - Six copies each, vbp behind 10 kohm: 0.74%.
+     - edge_20m_mismatch row.
