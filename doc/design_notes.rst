@@ -900,10 +900,10 @@ Edge spread with mismatch at typical
 ------------------------------------
 
 **The fault.** The edge_20m_mismatch row runs the calibrate bench at typical on 16 mismatch samples
-(`signoff sim`, b1 extracted). Before the change below the 20 MHz edge after calibration read +1.71 to
-+5.26% (mean +3.17%, sigma 1.24%) over 15 samples, and sample 11 stopped with a timestep too small at
+(`signoff sim`, b1 extracted). The 20 MHz edge after calibration reads +1.71 to
++5.26% (mean +3.17%, sigma 1.24%) over 15 samples, and sample 11 stops with a timestep too small at
 627 ns, where bias_ok rises. A case outside these samples, whose search ended two codes below the nominal
-code, read +8.3%. The other three modes sat 0.7 to 0.9% lower.
+code, read +8.3%. The other three modes sit 0.7 to 0.9% lower.
 
 **The cause.** Scratch decks switched the kit's mismatch off device by device (mm_ok) and ran 16 seeds
 at typical: the filter's 20 MHz edge at code 12 held through the override, and the replica's ramp at code
@@ -932,28 +932,20 @@ to the sources' edge. The units' sources then let the nodes droop, and the nodes
 the cascodes' gate capacitance. done at slow_hot already sits at 9.9 us against its 10 us row. A kick
 device six times wider on vbp made bias_ok later still (1.10 us). Left out.
 
-**Attempt 3: six copies behind a 10 kohm line resistor (kept).** The copies drive the vbp line through
-an rppd of 38 um, about 0.4 us with the units' source gates, so the line rises as it did from a single
-copy. No current flows in it, so vbp is exact. bias_ok rises at 0.627 us (nominal, typical). The same
-calibrate run gave, over 15 samples (sample 8 stopped with a timestep too small at 617 ns, again where
-bias_ok rises):
+**Attempt 3: six copies behind a 10 kohm line resistor (clean-clone CI run of 39d0631, stopped after the
+calibrate, tone, noise and part of the startup runs).** The copies drive the vbp line through an rppd of
+38 um, about 0.4 us with the units' source gates, so that the line rises as from a single copy. At
+typical it held: bias_ok at 0.627 us (nominal), and over 16 samples the 20 MHz edge read +2.32 to
++5.02% (sigma 0.74% against 1.24%, signoff sim), with sample 8 stopped at the bias_ok edge. startup at
+fast_hot_low gave 3.04 us against 3.40. But the line's own settling made the bias slower elsewhere:
+startup read 2.54 us at typical and 2.84 us at fast_cold, against 1.88. At slow_cold calibrate finished
+at 11.6 and 10.1 us in two samples, with one search at code 1 and a 20 MHz edge of +8.41%, and at
+slow_hot two samples reached done at 10.0 us, against the 10 us row. Left out.
 
-==============  ==================  ==================
-mode            before (%)          after (%)
-==============  ==================  ==================
-20 MHz          +1.71 to +5.26      +2.32 to +5.02
-10 MHz          +1.00 to +4.39      +1.64 to +4.13
-5 MHz           +0.84 to +4.23      +1.56 to +3.92
-2.5 MHz         +0.77 to +4.17      +1.54 to +3.84
-sigma, 20 MHz   1.24                0.74
-==============  ==================  ==================
-
-done reads 8.6 to 8.9 us. Without mismatch the edges at typical are unchanged (code 12, +2.45% at
-20 MHz), and at slow_hot calibrate gives done at 9.9 us (code 1), where the four samples gave 9.8 to 9.9 us before. The startup bench at
-fast_hot_low settles in 3.04 us against 3.40, since the six copies hold vbp harder once it is up. The
-copies draw 71 uA more (bias_dc, 141 against 70 uA), 85 uW at typical. The sensitivity itself is left as
-it is: raising the cascode line would take the pairs out of triode but moves every unit's G, loss and
-window margin, and the arrays and the replica array are fitted to them.
+The design stays with single copies, and the row stays unmet. The cure left is at the sensitivity or at
+the common mode's gain: a cascode line above vcm would take the pairs out of triode, but moves every
+unit's G, loss and window margin, to which the arrays and the replica array are fitted, and a CMFB of
+more gain moves its loop's margin, which is 59.9 deg at its least.
 
 Logic
 -----

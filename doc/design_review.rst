@@ -346,5 +346,5 @@ Findings after the fast 125 C work
      - The bias cell's vbp and CMFB-gate copies set every node's common mode, hence G, unseen by the
        replica: 1.2% (sigma) of edge at typical.
      - minor
-     - Six copies each, vbp behind 10 kohm: 0.74%.
+     - None yet: six copies cut it to 0.74% but delayed the bias at enable (design notes).
      - edge_20m_mismatch row.

@@ -33,69 +33,19 @@ xpccas vpc vcm m7drain vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=
 xpcdiode vpc vpc pcsrc vdd sg13_lv_pmos w=40u l=0.5u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 xpctriode pcsrc vpc vdd vdd sg13_lv_pmos w=7u l=1u ad=2.38p as=2.38p pd=14.68u ps=14.68u
 
-* balanced CMFB gate, six copies of one CMFB tail into its diode
-* This branch and the vbp branch set the common mode of every node, and a unit's G falls about 0.1% a
-* millivolt of its input's common mode, which the replica, whose input sits at the reference's centre,
-* does not see. A single copy of each moved the nodes by 12 mV (sigma) and the calibrated edge by 1.1%.
-* The copies are repeated instances, since the kit draws each instance's mismatch, length included, once.
-xtrsinka m9drain vbn vss vss sg13_lv_nmos w=12u l=0.5u ad=4.08p as=4.08p pd=24.68u ps=24.68u
-xtrsinkb m9drain vbn vss vss sg13_lv_nmos w=12u l=0.5u ad=4.08p as=4.08p pd=24.68u ps=24.68u
-xtrsinkc m9drain vbn vss vss sg13_lv_nmos w=12u l=0.5u ad=4.08p as=4.08p pd=24.68u ps=24.68u
-xtrsinkd m9drain vbn vss vss sg13_lv_nmos w=12u l=0.5u ad=4.08p as=4.08p pd=24.68u ps=24.68u
-xtrsinke m9drain vbn vss vss sg13_lv_nmos w=12u l=0.5u ad=4.08p as=4.08p pd=24.68u ps=24.68u
-xtrsinkf m9drain vbn vss vss sg13_lv_nmos w=12u l=0.5u ad=4.08p as=4.08p pd=24.68u ps=24.68u
-xtrcasa vtr vcm m9drain vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ CMFB pair copy
-xtrcasb vtr vcm m9drain vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xtrcasc vtr vcm m9drain vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xtrcasd vtr vcm m9drain vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xtrcase vtr vcm m9drain vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xtrcasf vtr vcm m9drain vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xtrdiodea vtr vtr vdd vdd sg13_lv_pmos w=14u l=0.5u ng=2 ad=2.66p as=4.76p pd=14.76u ps=29.36u
-xtrdiodeb vtr vtr vdd vdd sg13_lv_pmos w=14u l=0.5u ng=2 ad=2.66p as=4.76p pd=14.76u ps=29.36u
-xtrdiodec vtr vtr vdd vdd sg13_lv_pmos w=14u l=0.5u ng=2 ad=2.66p as=4.76p pd=14.76u ps=29.36u
-xtrdioded vtr vtr vdd vdd sg13_lv_pmos w=14u l=0.5u ng=2 ad=2.66p as=4.76p pd=14.76u ps=29.36u
-xtrdiodee vtr vtr vdd vdd sg13_lv_pmos w=14u l=0.5u ng=2 ad=2.66p as=4.76p pd=14.76u ps=29.36u
-xtrdiodef vtr vtr vdd vdd sg13_lv_pmos w=14u l=0.5u ng=2 ad=2.66p as=4.76p pd=14.76u ps=29.36u
+* balanced CMFB gate, a copy of one CMFB tail into its diode
+xtrsink m9drain vbn vss vss sg13_lv_nmos w=12u l=0.5u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xtrcas vtr vcm m9drain vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ CMFB pair copy
+xtrdiode vtr vtr vdd vdd sg13_lv_pmos w=14u l=0.5u ng=2 ad=2.66p as=4.76p pd=14.76u ps=29.36u
 
-* vbp, two unit halves in sixths: the fixed-source copy takes what the sinks leave after a trimmed copy
+* vbp, a quarter unit half: the fixed-source copy takes what a quarter sink leaves after a trimmed copy
 * With the trimmed copy on the CMFB's balanced gate, the CMFB holds the outputs at vcm with little
 * imbalance at every corner, so its modest gain leaves only a few millivolts of common-mode error.
-xbpsinka m8drain vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.36u
-xbpsinkb m8drain vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.36u
-xbpsinkc m8drain vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.36u
-xbpsinkd m8drain vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.36u
-xbpsinke m8drain vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.36u
-xbpsinkf m8drain vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.36u
-xbpcasa vbpb vcm m8drain vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ input copy
-xbpcasb vbpb vcm m8drain vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xbpcasc vbpb vcm m8drain vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xbpcasd vbpb vcm m8drain vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xbpcase vbpb vcm m8drain vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xbpcasf vbpb vcm m8drain vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xbpcaspa vbpb vpc bpsrc vdd sg13_lv_pmos w=80u l=0.5u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u
-xbpcaspb vbpb vpc bpsrc vdd sg13_lv_pmos w=80u l=0.5u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u
-xbpcaspc vbpb vpc bpsrc vdd sg13_lv_pmos w=80u l=0.5u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u
-xbpcaspd vbpb vpc bpsrc vdd sg13_lv_pmos w=80u l=0.5u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u
-xbpcaspe vbpb vpc bpsrc vdd sg13_lv_pmos w=80u l=0.5u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u
-xbpcaspf vbpb vpc bpsrc vdd sg13_lv_pmos w=80u l=0.5u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u
-xbpsourcea bpsrc vbpb vdd vdd sg13_lv_pmos w=42u l=1u ng=4 ad=7.98p as=11.13p pd=43.52u ps=65.12u
-xbpsourceb bpsrc vbpb vdd vdd sg13_lv_pmos w=42u l=1u ng=4 ad=7.98p as=11.13p pd=43.52u ps=65.12u
-xbpsourcec bpsrc vbpb vdd vdd sg13_lv_pmos w=42u l=1u ng=4 ad=7.98p as=11.13p pd=43.52u ps=65.12u
-xbpsourced bpsrc vbpb vdd vdd sg13_lv_pmos w=42u l=1u ng=4 ad=7.98p as=11.13p pd=43.52u ps=65.12u
-xbpsourcee bpsrc vbpb vdd vdd sg13_lv_pmos w=42u l=1u ng=4 ad=7.98p as=11.13p pd=43.52u ps=65.12u
-xbpsourcef bpsrc vbpb vdd vdd sg13_lv_pmos w=42u l=1u ng=4 ad=7.98p as=11.13p pd=43.52u ps=65.12u
-xbptrima bpsrc vtr vdd vdd sg13_lv_pmos w=7u l=0.5u ad=2.38p as=2.38p pd=14.68u ps=14.68u
-xbptrimb bpsrc vtr vdd vdd sg13_lv_pmos w=7u l=0.5u ad=2.38p as=2.38p pd=14.68u ps=14.68u
-xbptrimc bpsrc vtr vdd vdd sg13_lv_pmos w=7u l=0.5u ad=2.38p as=2.38p pd=14.68u ps=14.68u
-xbptrimd bpsrc vtr vdd vdd sg13_lv_pmos w=7u l=0.5u ad=2.38p as=2.38p pd=14.68u ps=14.68u
-xbptrime bpsrc vtr vdd vdd sg13_lv_pmos w=7u l=0.5u ad=2.38p as=2.38p pd=14.68u ps=14.68u
-xbptrimf bpsrc vtr vdd vdd sg13_lv_pmos w=7u l=0.5u ad=2.38p as=2.38p pd=14.68u ps=14.68u
-* line resistor, 0.4 us with the units' source gates
-* At enable vcm is still low, so the input copies starve the sinks and the copies pull their gate up
-* to the sources' edge. Six copies did that at once, the sources let the nodes droop, the nodes
-* dragged vcm through the cascodes, and bias_ok came 0.34 us late at typical. Behind the resistor
-* the line rises as it did from a single copy. No current flows in it, so vbp is exact.
-xrbp vbpb vbp vss rppd w=1u l=38u b=0
+xbpsink m8drain vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.36u
+xbpcas vbp vcm m8drain vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ input copy
+xbpcasp vbp vpc bpsrc vdd sg13_lv_pmos w=80u l=0.5u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u
+xbpsource bpsrc vbp vdd vdd sg13_lv_pmos w=42u l=1u ng=4 ad=7.98p as=11.13p pd=43.52u ps=65.12u
+xbptrim bpsrc vtr vdd vdd sg13_lv_pmos w=7u l=0.5u ad=2.38p as=2.38p pd=14.68u ps=14.68u
 
 * vcm, midpoint of the two window edges
 * The NMOS edge is an input copy on a sink copy held a little into triode. The PMOS edge is taken at the

@@ -83,13 +83,6 @@ plates of the capacitors that the 20 MHz mode switches off float, and as their s
 discharges them the gain at 1 MHz falls and the THD rises. The settled figures there have not been
 measured.
 
-The bias cell's vbp and CMFB-gate copies were repeated six times after that run, and the vbp line now
-sits behind 10 kohm (doc/design_notes.rst, Edge spread with mismatch at typical). The calibrate bench at
-typical on 16 mismatch samples (`signoff sim`, row edge_20m_mismatch) then gave a 20 MHz edge of +2.32 to
-+5.02% over 15 samples, against +1.71 to +5.26% before, and sample 8 stopped at the bias_ok edge. Without
-mismatch the typical edges are unchanged. The copies add 85 uW at typical, which the power figure above
-does not hold.
-
 Before the replica was rebuilt, fast_hot and fast_hot_low ended their searches at codes 30 to 31 and 26
 to 28 with edge errors of -12.0 to -14.3% at 20 MHz and -6.6 to -8.7% at 2.5 MHz (`signoff sim`,
 four samples each). doc/design_notes.rst has the attempts between. `make codes` gives each mode's ideal
