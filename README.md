@@ -128,12 +128,15 @@ configuration ends SIGNOFF PASS, with the planted finger swap caught by LVS.
 
 Run times: a whole-IP calibrate run takes about 5 minutes of CPU at typical, about 6 to 9 minutes of wall
 time with eight or more runs on the machine, and a tone run about 8 to 10 minutes. A whole `.ci/run` on a
-clean clone of commit 67fcaf7 took 64 minutes on 8 cores and ended SIGNOFF PASS for integrator_b1 and
-SIGNOFF OPEN for ottgmc. Of the 26 binding locked rows 16 were met, among them every edge row, done, the
-attenuation rows, function_tt, thd_20m, power and noise_20m; the project's rows for the edge at the fast
-125 C corners, for the noise to the calibrated edge and for the powered-down replica were met too. The
-stability row did not finish at slow_cold and the startup row misses at fast_hot_low, so the
-startup_kick fault could not be judged there. Every failing row and the fault stand in signoff/pending.
+clean clone of commit 7cfaac2 took 56 minutes on 8 cores and ended SIGNOFF PASS for integrator_b1 and
+SIGNOFF OPEN for ottgmc, with the same figures as the run of 67fcaf7 above, since the circuit is the same.
+Of the 26 binding locked rows 16 were met, among them every edge row, done, the attenuation rows,
+function_tt, thd_20m, power and noise_20m; the project's rows for the edge at the fast 125 C corners, for
+the noise to the calibrated edge and for the powered-down replica were met too. The stability row did not
+finish at slow_cold and the startup row misses at fast_hot_low, so the startup_kick fault could not be
+judged there. The project's row edge_20m_mismatch, the calibrate bench at typical on 16 mismatch samples,
+has no figure: sample 11 stops with a timestep too small where bias_ok rises, and the 15 others give
++1.71 to +5.26% in the 20 MHz mode. Every failing row and the fault stand in signoff/pending.
 
 ## Set-up and use
 
