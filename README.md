@@ -129,7 +129,8 @@ configuration ends SIGNOFF PASS, with the planted finger swap caught by LVS.
 Run times: a whole-IP calibrate run takes about 5 minutes of CPU at typical, about 6 to 9 minutes of wall
 time with eight or more runs on the machine, and a tone run about 8 to 10 minutes. A whole `.ci/run` on a
 clean clone of commit 7cfaac2 took 56 minutes on 8 cores and ended SIGNOFF PASS for integrator_b1 and
-SIGNOFF OPEN for ottgmc, with the same figures as the run of 67fcaf7 above, since the circuit is the same.
+SIGNOFF OPEN for ottgmc. The circuit is that of 67fcaf7, and the calibrate, tone and startup figures
+read from this run match the table above.
 Of the 26 binding locked rows 16 were met, among them every edge row, done, the attenuation rows,
 function_tt, thd_20m, power and noise_20m; the project's rows for the edge at the fast 125 C corners, for
 the noise to the calibrated edge and for the powered-down replica were met too. The stability row did not
